@@ -1,0 +1,56 @@
+# rostime
+
+rostime is an 8-bit successive-approximation time-to-digital converter for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C). It is hard IP for a microcontroller's timer-capture peripheral, where it interpolates between counter ticks. It turns the interval from a rising START edge to a later rising STOP edge into an 8-bit code and a DONE flag, with a 20 ps LSB in the fine range and an 80 ps LSB in the coarse range.
+
+The converter is a feedforward SA-TDC with one set of binary-weighted delay lines (Szyduczyński, SA-TDC thesis summary, Hypothesis I). Both edges run down one chain of stages. In each stage an arbiter decides which edge leads, and a swap multiplexer puts that edge on the slow line and the other on the fast line. Every weight is the difference between a slow and a fast line of identical current-starved units, so fixed gate delays cancel, and the range is selected by a 4:1 step of every starving current.
+
+```
+START -> edge latch -> D0 slow (offset group) --> a1 -> equalizers -> arbiter 1 -> grants
+STOP  -> edge latch -> D0 fast (fast group) ----> b1 -> equalizers -> hold chains -> swap mux -> D1 slow -> a2
+                                                                                               `-> D1 fast -> b2
+         ... swap stages 2 to 7 (stage 7 with its D7 pair is lsb_stage) ...   a8, b8 -> equalizers -> arbiter 8
+iref, coarse -> bias_gen -> vbn, vbp of the fast, offset, 80 ps and 20 ps groups
+grants, latch outputs -> tdc_decoder -> code[7:0], done
+```
+
+## Results
+
+Every row of the specification, with its limit. A figure names the bench, the corner and the run that made it. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code, and pytest its tests.
+
+Sign-off is the `signoff` command, which is installed on the machine and is not part of this project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Use
+
+Run the converter at typical and print its codes (about 10 minutes):
+
+```
+make sim
+```
+
+Run the whole check, as CI does: build everything, run `signoff run` on every configuration in `signoff/`, and run the measurement tests:
+
+```
+make check
+```
+
+`.ci/run` installs what the check needs and calls `make check`.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells: delay_unit, bias_gen, swap_mux, arbiter |
+| `spice/` | upper levels: delay lines, swap_stage, lsb_stage, sa_tdc |
+| `rtl/` | tdc_decoder, the output decoder |
+| `scripts/` | decoder synthesis and its netlist writer |
+| `benches/` | ngspice benches and their post scripts |
+| `rostime/` | measurement code: raw files, edges, conversions, statistics |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | reference pages for each block, the design review and design notes |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
