@@ -92,14 +92,16 @@ let tfull = xm + (254.5 - ym)/slope
 let tfull_ns = tfull*1e9
 echo "full_scale_interval_ns = $&tfull_ns"
 
-* STOP to DONE at this corner's full scale: up to three tries for code 254
-* a later tran hides this plot's vectors, so the values travel as variables
+* STOP to DONE near this corner's full scale, never beyond it. The line runs
+* below the top codes, so each try aims 6 LSB lower until the code is at most
+* 254. Below full scale STOP to DONE only grows, so a lower try errs safe.
 let lsb = 1/slope
 set half_v = "$&half"
 set lsb_v = "$&lsb"
 set tfull_v = "$&tfull"
-foreach attempt 1 2 3
-  alterparam tcal = $tfull_v
+foreach attempt 1 2 3 4
+  let tcal = $tfull_v - (6*$attempt - 4)*$lsb_v
+  alterparam tcal = $&tcal
   alterparam cal = 1
   reset
   tran 50p 100n 0 1n
@@ -109,11 +111,9 @@ foreach attempt 1 2 3
     let fscode = 2*fscode + (level gt $half_v)
   end
   echo "full_scale_try_$attempt = $&fscode"
-  if fscode eq 254
+  if fscode lt 255
     break
   end
-  let tnext = $tfull_v - (fscode - 254)*$lsb_v
-  set tfull_v = "$&tnext"
 end
 write fullscale.raw
 .endc

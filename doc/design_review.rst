@@ -16,22 +16,22 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The coarse-to-fine ratio came out near 3.4. A unit that starved only its first inverter and restored with a plain one scaled far less than 1/I, because a plain inverter's delay grows less than its input slew.
      - serious
      - Both transitions of the timed edge are starved (NMOS on the first inverter, PMOS on the second), and vbn and vbp of each group take the same 4:1 step. The mirror step itself stays 4:1. The input-driven restoring devices became weak keepers, with separate re-arm devices, because their fight with the starving current also bent t(I) (see delay_unit.rst).
-     - Delay-pair run at I and I/4 (delay_unit.rst), weights bench, row fsr_ratio.
+     - Delay-pair run at I and I/4 (delay_unit.rst), weights bench, row fsr_ratio. Not met yet: the weights bench gives 4.42 at tt, 5.23 at slow_cold and 4.32 at fast_hot, and ten recorded attempts on the unit did not reach 2% of 4.
    * - R2
      - The MSB weight spread did not close: 0.45% per unit gave 0.20 LSB from the units alone, a small restoring inverter's threshold mismatch on the slow ramp added about 0.47 LSB, and the kit's 2 nm dL made short starving devices spread by 1.5%.
      - serious
      - Starving devices have L = 1 um. The switches and the re-arm devices see the ramp only through their thresholds, and their area is the first-cut choice recorded in delay_unit.rst. The multiplexer lead-to-lag difference is held to 0.5 ps.
-     - 30-seed run of one pair and one swap_mux (delay_unit.rst, swap_mux.rst), msb bench, row msb_sigma.
+     - 30-seed run of one pair and one swap_mux (delay_unit.rst, swap_mux.rst), msb bench, row msb_sigma. The multiplexer meets its 0.5 ps (0.31 to 0.39 ps). The unit does not: one 80 ps pair spreads by 4.86 ps, and msb_lsb by 1.08 LSB over 30 seeds.
    * - R3
      - A plain-inverter hold pair gave about -0.7 LSB DNL at code 127, because a slope-dependent offset of 4.4 ps landed on every pair and counts five times at the major transition.
      - serious
      - Every stage starts with an equalizer pair of fast-biased units identical to the line units, and the arbiter and hold chain tap after them, where both edges have the same slope. Each weight is measured from one multiplexer input to the next.
-     - Weights bench (per-stage offsets), model DNL at codes 63, 127 and 191 (row dnl_fine, not built yet).
+     - Weights bench (per-stage offsets), model DNL at codes 63, 127 and 191 (row dnl_fine, not built yet). The decision offsets are 0.1 to 7 ps, but every stage carries about 30 ps more than its pairs at tt, because the equalizer's slope term does not cancel that of a slow line's first unit, whose bias differs. The fine conversions lie up to 2.1 LSB from the fitted line.
    * - R4
      - Conversion time at slow_cold had no margin against 10 ns, and a full-scale interval of exactly 254 LSB left a zero residual at arbiter 7.
      - serious
      - D0 uses eight 320 ps pairs, the budget includes latch and decoder, and the full-scale interval is 254.5 LSB.
-     - Sequence bench at every corner, row tconv_fine.
+     - Sequence bench at every corner, row tconv_fine. The hold chains are shorter than the arbiter's resolution at slow_cold, because a long enough chain would not fit the 10 ns (design_notes.rst).
    * - R5
      - A capture state machine that drove rearm was in no bench, and the decoder never went through a flow.
      - serious
@@ -55,5 +55,5 @@ The plan was read by reviewers who had no part in it, with only the specificatio
    * - P1
      - The conversion-time row could be taken beyond full scale, where it reads low. At slow_cold with an 18 ps LSB, the 254.5 LSB interval at 20 ps saturates, and DONE follows STOP by 0.5 ns less than at the true full scale.
      - serious
-     - The sequence bench reports tconv_ns only when the full-scale conversion gives a code of at most 254. A saturated conversion leaves the figure unmeasured, which fails the row.
-     - Sequence bench, row tconv_fine.
+     - The sequence bench fits a line through this corner's first seven codes and converts near its full scale, aiming 6 LSB lower on each of up to four tries until the code is at most 254. Below full scale STOP-to-DONE only grows, so a lower try errs safe. A conversion that still saturates leaves tconv_ns unmeasured, which fails the row.
+     - Sequence bench, rows tconv_fine and the project's own tconv_full_scale_code (the timed code lies from 230 to 254).

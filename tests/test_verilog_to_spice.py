@@ -25,14 +25,18 @@ def test_basic_netlist(tmp_path, cells):
     assert output.read_text() == (CASES / "decoder_basic.sp").read_text()
 
 
-@pytest.mark.parametrize("case, message", [
-    ("decoder_unknown_cell.v", "line 38: unknown cell 'sg13g2_nor5_9'"),
-    ("decoder_garbled.v", "line 31: expected ), found '.'"),
-    ("decoder_missing_pin.v", "instance _3_ of sg13g2_nand2_1 misses pin B"),
-])
-def test_bad_netlist_fails(tmp_path, case, message):
+@pytest.mark.parametrize("good, bad, message", [
+    ("sg13g2_nor2_1 _4_ (", "sg13g2_nor5_9 _4_ (", "line 38: unknown cell 'sg13g2_nor5_9'"),
+    (".A(mid[0]),", ".A(mid[0])", "line 31: expected ), found '.'"),
+    ("    .B(high),\n", "", "instance _3_ of sg13g2_nand2_1 misses pin B"),
+], ids=["unknown_cell", "garbled", "missing_pin"])
+def test_bad_netlist_fails(tmp_path, good, bad, message):
+    text = (CASES / "decoder_basic.v").read_text()
+    assert text.count(good) == 1
+    damaged = tmp_path / "damaged.v"
+    damaged.write_text(text.replace(good, bad))
     output = tmp_path / "out.sp"
-    result = convert(CASES / case, output)
+    result = convert(damaged, output)
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()

@@ -17,7 +17,31 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 Every row of the specification, with its limit. A figure names the bench, the corner and the run that made it. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
-RESULTS_TABLE
+Figures come from one `signoff run signoff/rostime.toml` on 2026-12-20 (all benches but agreement) and from `signoff sim signoff/rostime.toml agreement --corner tt` on the same day, both on the schematic. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Figure | Bench, corner | Status |
+|---|---|---|---|---|
+| fsr_ratio | 3.8 to 4.2 | 4.42 / 5.23 / 4.32 | weights, tt / slow_cold / fast_hot | pending: the delay unit does not scale as 1/I |
+| tconv_fine | at most 10 ns | TCONV_TT / TCONV_SC / 5.94 ns | sequence, tt / slow_cold / fast_hot | TCONV_STATUS |
+| dnl_fine | at most 0.5 LSB | not built | model | pending |
+| inl_fine | at most 1.0 LSB | not built | model | pending |
+| msb_sigma | at most 0.2 LSB | 1.08 LSB | msb, 30 seeds at tt | pending: unit mismatch |
+| noise_fine | at most 0.3 LSB | not built | model | pending |
+| power | at most 300 uW | 187.6 uW | sequence, tt | met |
+| agreement | at most 1 LSB | not built | agreement and model | pending: needs the model |
+| function_typ | 0 failures | 1 (fine), 0 (coarse) | agreement, tt | pending: one fine code 2.1 LSB from the line |
+| function_corners | 0 failures | 0 / 2 / 0 | sequence, tt / slow_cold / fast_hot | pending at slow_cold |
+| logic_bench | 0 | not built | logic | pending |
+| logic_reset | 0 | not built | logic | pending |
+| flow_violations | 0 | not built | flow | pending |
+| flow_slack_slow | at least 0 ns | not built | flow | pending |
+| flow_slack_fast | at least 0 ns | not built | flow | pending |
+| dnl_fine_stretch (stretch) | at most 0.3 LSB | not built | model | printed only |
+| noise_coarse (stretch) | at most 0.15 LSB | not built | model | printed only |
+
+The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale.
+
+At tt the fine range has an LSB of 28.7 ps, from the sum of the stage weights (weights bench), against the nominal 20 ps, and the supply power is 187.6 uW at 10 MS/s. Offset and gain are meant to be corrected in firmware, and they are reported here before trim.
 
 ## Tools
 
@@ -27,7 +51,7 @@ Sign-off is the `signoff` command, which is installed on the machine and is not 
 
 ## Use
 
-Run the converter at typical and print its codes (about 10 minutes):
+Run the converter at typical and print its codes (about 30 minutes on one core):
 
 ```
 make sim
