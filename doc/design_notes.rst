@@ -27,3 +27,10 @@ Hold chain against arbiter resolution
 -------------------------------------
 
 The arbiter needs 255 ps at tt and 514 ps at slow_cold to resolve a 1 ps difference (arbiter.rst). The hold chain of each swap stage is four inv_1, an inv_2 and an inv_4, about 200 ps at tt. For residuals of a few ps at tt, and up to a few tens of ps at slow_cold, the grant reaches the multiplexer after the leading edge. The gated multiplexer then holds both edges until the grant, so the residual is lost and the error is at most that residual. A hold chain long enough for slow_cold with the design review's 30% margin (about 750 ps) would add about 3.5 ns to the conversion time, which the 10 ns limit does not allow with the present delay units. The hold chain stays short until the units are faster, and the resulting code errors at slow_cold are part of the open corner work.
+
+Per-stage excess weight
+-----------------------
+
+The weights bench at tt gives D1 to D7 as 1798, 890, 459, 252, 143, 64 and 44 ps (mean of both decisions). A stage of N pairs weighs about N times 111 ps plus 28 ps, and the 20 ps stages show the same excess. The excess is the sum of three slope terms that the equalizer was meant to cancel: a slow line's first unit is driven by the multiplexer's sharp edge and runs faster than inside the line, the fast line's first unit does the same by less, and the equalizer after a slow line is driven by a slow ramp and runs slower than after a fast line. The terms cancel only if a unit's sensitivity to its input slope is the same at every bias, and it is not. The short stages are therefore heavy, so D4 to D7 together weigh 17.5 LSB against 15 LSB for D3, and code 79 has a negative width. This is the INL of about 2 LSB that the sequence and agreement benches see (function_typ misses by 0.1 LSB in the fine range).
+
+Not tried yet: one extra unit in each line of every stage, a fast unit in the slow line and a 20 ps group unit in the fast line. The lines keep equal lengths, and the stage gains a negative weight of one 20 ps pair, close to the excess. It adds about 0.85 ns to the fine conversion time at tt, and whether it tracks the excess over the corners is not known.

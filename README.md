@@ -17,12 +17,12 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 Every row of the specification, with its limit. A figure names the bench, the corner and the run that made it. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
-Figures come from one `signoff run signoff/rostime.toml` on 2026-12-20 (all benches but agreement) and from `signoff sim signoff/rostime.toml agreement --corner tt` on the same day, both on the schematic. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
+Figures come from one `signoff run signoff/rostime.toml` on 2026-12-20 (all benches but agreement), from `signoff sim signoff/rostime.toml agreement --corner tt` and from `signoff sim signoff/rostime.toml sequence --corner tt` and `--corner slow_cold` after the full-scale search was changed, all on the same day and all on the schematic. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | fsr_ratio | 3.8 to 4.2 | 4.42 / 5.23 / 4.32 | weights, tt / slow_cold / fast_hot | pending: the delay unit does not scale as 1/I |
-| tconv_fine | at most 10 ns | TCONV_TT / TCONV_SC / 5.94 ns | sequence, tt / slow_cold / fast_hot | TCONV_STATUS |
+| tconv_fine | at most 10 ns | 8.00 ns / not measured / 5.94 ns | sequence, tt / slow_cold / fast_hot | pending: at slow_cold every try near full scale saturated |
 | dnl_fine | at most 0.5 LSB | not built | model | pending |
 | inl_fine | at most 1.0 LSB | not built | model | pending |
 | msb_sigma | at most 0.2 LSB | 1.08 LSB | msb, 30 seeds at tt | pending: unit mismatch |
