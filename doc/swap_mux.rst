@@ -23,8 +23,8 @@ four data delays (a to ``lead`` with ``ga``, b to ``lead`` with ``gb``, a to ``l
 positions, and each data and select pin sees the same load.
 
 A NAND-NAND form was chosen over an AOI22 and inverter. In an AOI22 the idle data input
-sits in series in the pull-up of the timed gate, and it is low for the lead edge but
-already high for the lag edge, which makes the two delays differ. In the NAND-NAND form
+sits in series in the pull-up of the timed gate, and it is low for the leading edge but
+already high for the lagging edge, which makes the two delays differ. In the NAND-NAND form
 the idle input only acts on a static node of the idle gate.
 
 Ports
@@ -73,7 +73,7 @@ Measured figures
 The bench ``benches/swap_mux_char.sp`` drives the data and select pins through an
 ``sg13g2_inv_2`` and ``sg13g2_inv_8`` pair from PWL sources and loads each output with an
 ``sg13g2_inv_2`` and 5 fF, as the input of a delay unit. Delays run from the data pin to the
-output at vdd/2. The lag edge follows the lead edge by 400 ps, and by 20 ps in the "near"
+output at vdd/2. The lagging edge follows the leading edge by 400 ps, and by 20 ps in the "near"
 rows.
 
 =================================  ======  =========  ========
