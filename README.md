@@ -39,13 +39,13 @@ Figures come from one `signoff run signoff/rostime.toml` on 2026-12-20 (all benc
 | dnl_fine_stretch (stretch) | at most 0.3 LSB | not built | model | printed only |
 | noise_coarse (stretch) | at most 0.15 LSB | not built | model | printed only |
 
-The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale.
+The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale. It reads 250 at tt and 255 at slow_cold, where it stays pending with tconv_fine.
 
 At tt the fine range has an LSB of 28.7 ps, from the sum of the stage weights (weights bench), against the nominal 20 ps, and the supply power is 187.6 uW at 10 MS/s. Offset and gain are meant to be corrected in firmware, and they are reported here before trim.
 
 ## Tools
 
-The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang), Icarus Verilog, and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code, and pytest its tests.
+The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang) and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code, and pytest its tests.
 
 Sign-off is the `signoff` command, which is installed on the machine and is not part of this project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
