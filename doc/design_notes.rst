@@ -33,4 +33,7 @@ Per-stage excess weight
 
 The weights bench at tt gives D1 to D7 as 1798, 890, 459, 252, 143, 64 and 44 ps (mean of both decisions). A stage of N pairs weighs about N times 111 ps plus 28 ps, and the 20 ps stages show the same excess. The excess is the sum of three slope terms that the equalizer was meant to cancel: a slow line's first unit is driven by the multiplexer's sharp edge and runs faster than inside the line, the fast line's first unit does the same by less, and the equalizer after a slow line is driven by a slow ramp and runs slower than after a fast line. The terms cancel only if a unit's sensitivity to its input slope is the same at every bias, and it is not. The short stages are therefore heavy, so D4 to D7 together weigh 17.5 LSB against 15 LSB for D3, and code 79 has a negative width. This is the INL of about 2 LSB that the sequence and agreement benches see (function_typ misses by 0.1 LSB in the fine range).
 
-Not tried yet: one extra unit in each line of every stage, a fast unit in the slow line and a 20 ps group unit in the fast line. The lines keep equal lengths, and the stage gains a negative weight of one 20 ps pair, close to the excess. It adds about 0.85 ns to the fine conversion time at tt, and whether it tracks the excess over the corners is not known.
+Attempts on function_typ, each run with ``signoff sim signoff/rostime.toml agreement --corner tt`` on a copy of the tree:
+
+1. Present design: fine range 1 failed conversion (code 90, 2.10 LSB from the line), coarse range none.
+2. One extra unit in each line of every stage, a fast unit at the end of the slow line and a 20 ps group unit at the end of the fast line. The lines keep equal lengths, and each stage gains a negative weight of one 20 ps pair, close to the excess. The fine range then converts with no failure (codes 0, 15, 40, 66, 91, 117, 142, 165), but the coarse range fails twice (2.09 and -2.84 LSB from the line), because the 20 ps pair and the excess do not scale alike with the range. The change was not kept. It would also have added about 0.85 ns to the fine conversion time at tt.
