@@ -37,4 +37,4 @@ msb                         30 samples  3 to 4
 agreement                   2 ranges    about 25 (timed alone, 33 with another job)
 =========================== =========== ===================
 
-With agreement the check costs about 300 CPU minutes and about 50 minutes on 8 cores. The plan allows 150 CPU minutes, so that CI also finishes on a 2-core machine, and the check is twice that. The 30 mismatch samples of msb (120 CPU minutes) and the three whole-converter sequences (110) are the largest parts. This stands on the pending list as ``ci_time``.
+The whole ``.ci/run`` on a clean clone, agreement included, took 48 minutes and 266 CPU minutes on 8 cores. The plan allows 150 CPU minutes, so that CI also finishes on a 2-core machine, and the check takes nearly twice that. The 30 mismatch samples of msb (120 CPU minutes) and the three whole-converter sequences (110) are the largest parts. This stands on the pending list as ``ci_time``.
