@@ -1,13 +1,13 @@
 """Whole converter over 8 intervals spanning one range (SIGNOFF_COARSE), at 10 MS/s."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from rostime import spice  # noqa: E402
 from rostime.conversion import judge, read_conversions  # noqa: E402
 from rostime.raw import RawError, read_plot  # noqa: E402
 
@@ -16,8 +16,6 @@ START_AT = 20e-9
 MID_CODES = [3.5, 38.5, 74.5, 110.5, 146.5, 182.5, 218.5, 250.5]
 LSB = {0: 20e-12, 1: 80e-12}
 DONE_LIMIT = {0: 20e-9, 1: 60e-9}
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 INCLUDES = ["spice/delay_lines.sp", "spice/swap_stage.sp", "spice/lsb_stage.sp",
             "spice/sa_tdc.sp", "build/spice/tdc_decoder.sp"]
 
@@ -33,11 +31,8 @@ def pulse_train(edges, width=5e-9, rise=50e-12):
 def deck(coarse):
     starts = [index * PERIOD + START_AT for index in range(len(MID_CODES))]
     stops = [start + code * LSB[coarse] for start, code in zip(starts, MID_CODES)]
-    lines = [f"* agreement: sa_tdc over {len(MID_CODES)} intervals, coarse = {coarse}",
-             f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             f".include {STDCELLS}"]
-    lines += [f".include {ROOT / name}" for name in INCLUDES]
+    lines = [f"* agreement: sa_tdc over {len(MID_CODES)} intervals, coarse = {coarse}"]
+    lines += spice.preamble(ROOT, INCLUDES)
     lines += [
         "vip vdd_ip 0 {vdd}",
         "vdrv vdd_drv 0 {vdd}",
@@ -76,19 +71,11 @@ def main():
     if coarse not in LSB:
         sys.exit(f"SIGNOFF_COARSE must be 0 or 1, not {coarse}")
 
-    # a command bench starts ngspice itself, so it loads the kit's compiled models here
-    models = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not models:
-        sys.exit(f"no compiled models in {KIT / 'libs.tech/ngspice/osdi'}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in models))
-    (folder / "agreement.sp").write_text(deck(coarse))
-    with open(folder / "agreement.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", "agreement.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "agreement.log").read_text(errors="replace")
-    trouble = [line for line in text.splitlines()
-               if line.lstrip().startswith(("Error", "ERROR")) or "aborted" in line or "Timestep too small" in line]
-    if run.returncode != 0 or trouble:
-        sys.exit(f"ngspice failed (exit code {run.returncode}): {trouble[:3]}, see {folder / 'agreement.log'}")
+    try:
+        spice.prepare(folder)
+        spice.run(folder, "agreement", deck(coarse))
+    except spice.SimulationError as error:
+        sys.exit(str(error))
     try:
         record = read_plot(folder / "agreement.raw")
     except (OSError, RawError) as error:

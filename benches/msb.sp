@@ -4,32 +4,45 @@
 .include $ROOT/spice/lsb_stage.sp
 .include $ROOT/benches/stages.inc
 
-.param coarse_sel=0
+.param t0=2n trearm=12n lead=500p
+.param window=6n
 
 vip vdd_ip 0 {vdd}
 vdrv vdd_drv 0 {vdd}
 iref vdd_ip iref 10u
-vcoarse coarse_src 0 {coarse_sel*vdd}
+vcoarse coarse_src 0 0
 xdc0 coarse_n coarse_src vdd_drv 0 sg13g2_inv_1
 xdc1 coarse coarse_n vdd_drv 0 sg13g2_inv_1
-xbias iref coarse vbn_fast vbp_fast vbn_off vbp_off vbn_80 vbp_80 vbn_20 vbp_20 vdd_ip 0 bias_gen
+xbias iref coarse vbn_fast vbn_off vbn_160 vbn_80 vbn_20 vbk vdd_ip 0 bias_gen
 
-* a leads by 500 ps, re-arm, then b leads by 500 ps
-va a_src 0 pwl(0 0 5n 0 5.05n {vdd} 40n {vdd} 40.05n 0 55.5n 0 55.55n {vdd} 90n {vdd} 90.05n 0)
-vb b_src 0 pwl(0 0 5.5n 0 5.55n {vdd} 40n {vdd} 40.05n 0 55n 0 55.05n {vdd} 90n {vdd} 90.05n 0)
-vr rearm_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 42n 0 42.05n {vdd} 50n {vdd} 50.05n 0)
+* a leads, re-arm, then b leads
+va a_src 0 pwl(0 0 {t0} 0 {t0+50p} {vdd} {t0+window} {vdd} {t0+window+50p} 0
++ {t0+window+trearm+lead} 0 {t0+window+trearm+lead+50p} {vdd})
+vb b_src 0 pwl(0 0 {t0+lead} 0 {t0+lead+50p} {vdd} {t0+window} {vdd} {t0+window+50p} 0
++ {t0+window+trearm} 0 {t0+window+trearm+50p} {vdd})
+* armed (rearm_b high) 1 ns before the first decision and 2 ns before the second
+varm arm_src 0 pwl(0 0 {t0-1n} 0 {t0-1n+50p} {vdd} {t0+window} {vdd} {t0+window+50p} 0
++ {t0+window+trearm-2n} 0 {t0+window+trearm-2n+50p} {vdd})
 xda0 a_n a_src vdd_drv 0 sg13g2_inv_1
 xda1 a a_n vdd_drv 0 sg13g2_inv_2
 xdb0 b_n b_src vdd_drv 0 sg13g2_inv_1
 xdb1 b b_n vdd_drv 0 sg13g2_inv_2
-xdr0 rearm_n rearm_src vdd_drv 0 sg13g2_inv_2
-xdr1 rearm rearm_n vdd_drv 0 sg13g2_inv_8
-xdr2 rearm_b rearm vdd_drv 0 sg13g2_inv_8
+xdr0 arm_n arm_src vdd_drv 0 sg13g2_inv_2
+xdr1 rearm_b arm_n vdd_drv 0 sg13g2_inv_8
+crw rearm_b 0 40f
 
-xset a b vbn_fast vbp_fast vbn_80 vbp_80 vbn_20 vbp_20 rearm rearm_b vdd_ip 0 stage_set
+xset a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b vdd_ip 0 stage_set
 
 .control
-tran 50p 95n 0 1n
+save vdd_ip a b
++ xset.xf1.xs.ah xset.xf1.xs.bh xset.xf1.xnext.xn.ah xset.xf1.xnext.xn.bh
++ xset.xf2.xs.ah xset.xf2.xs.bh xset.xf2.xnext.xn.ah xset.xf2.xnext.xn.bh
++ xset.xf3.xs.ah xset.xf3.xs.bh xset.xf3.xnext.xn.ah xset.xf3.xnext.xn.bh
++ xset.xf4.xs.ah xset.xf4.xs.bh xset.xf4.xnext.xn.ah xset.xf4.xnext.xn.bh
++ xset.xf5.xs.ah xset.xf5.xs.bh xset.xf5.xnext.xn.ah xset.xf5.xnext.xn.bh
++ xset.xf6.xs.ah xset.xf6.xs.bh xset.xf6.xnext.xn.ah xset.xf6.xnext.xn.bh
++ xset.xf7.xs.xstage.ah xset.xf7.xs.xstage.bh xset.xf7.xnext.xn.ah xset.xf7.xnext.xn.bh
+tran 20p 28n 0 1n
 let half = v(vdd_ip)[0]/2
 let total = 0
 foreach k 1 2 3 4 5 6 7

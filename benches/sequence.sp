@@ -5,9 +5,11 @@
 .include $ROOT/spice/sa_tdc.sp
 .include $ROOT/build/spice/tdc_decoder.sp
 
+* intervals at mid-code of a 20 ps LSB, up to 200 LSB: the gain varies by about
+* 15% over the corners, and the top intervals must not saturate at fast_hot
 .param lsb=20p cal=0 tcal=0
-.param t1={3.5*lsb} t2={40.5*lsb} t3={77.5*lsb} t4={113.5*lsb}
-.param t5={150.5*lsb} t6={186.5*lsb} t7={223.5*lsb} t8={254.5*lsb}
+.param t1={3.5*lsb} t2={31.5*lsb} t3={59.5*lsb} t4={87.5*lsb}
+.param t5={115.5*lsb} t6={143.5*lsb} t7={171.5*lsb} t8={199.5*lsb}
 
 * supplies: the IP apart from the bench drivers
 vip vdd_ip 0 {vdd}
@@ -66,7 +68,7 @@ save v(start) v(stop) v(rearm) v(done) v(code0) v(code1) v(code2) v(code3) v(cod
 tran 50p 1u 0 1n
 write sequence.raw
 
-* full scale at this corner, from the line through the first seven codes
+* full scale at this corner, from the line through the unsaturated codes of the first seven
 meas tran supply find v(rearm) at=5n
 let half = supply/2
 let xs = vector(7)
@@ -85,29 +87,29 @@ foreach n 1 2 3 4 5 6 7
   let ys[k] = code
   let k = k + 1
 end
-let xm = mean(xs)
-let ym = mean(ys)
-let slope = mean((xs - xm)*(ys - ym))/mean((xs - xm)*(xs - xm))
+let inside = (ys gt 0)*(ys lt 255)
+let xm = mean(inside*xs)/mean(inside)
+let ym = mean(inside*ys)/mean(inside)
+let slope = mean(inside*(xs - xm)*(ys - ym))/mean(inside*(xs - xm)*(xs - xm))
 let tfull = xm + (254.5 - ym)/slope
 let tfull_ns = tfull*1e9
 echo "full_scale_interval_ns = $&tfull_ns"
 
-* STOP to DONE near this corner's full scale, never beyond it. The line runs
-* below the top codes, so each try aims 6 LSB lower until the code is at most
-* 254. Below full scale STOP to DONE only grows, so a lower try errs safe.
+* STOP to DONE near this corner's full scale, never beyond it. The first try
+* aims 2 LSB below the fitted full scale; a saturated try aims 6 LSB lower.
 let lsb = 1/slope
 set half_v = "$&half"
 set lsb_v = "$&lsb"
 set tfull_v = "$&tfull"
-foreach attempt 1 2 3 4
+foreach attempt 1 2 3
   let tcal = $tfull_v - (6*$attempt - 4)*$lsb_v
   alterparam tcal = $&tcal
   alterparam cal = 1
   reset
-  tran 50p 100n 0 1n
+  tran 50p 45n 0 1n
   let fscode = 0
   foreach bit 7 6 5 4 3 2 1 0
-    meas tran level find v(code$bit) at=98e-9
+    meas tran level find v(code$bit) at=43e-9
     let fscode = 2*fscode + (level gt $half_v)
   end
   echo "full_scale_try_$attempt = $&fscode"

@@ -14,6 +14,7 @@ PERIODS = 10
 CONVERSIONS = 8
 DONE_LIMIT = 20e-9
 FULL_SCALE_CODE = 254
+FULL_SCALE_SPAN = 45e-9
 
 
 def main():
@@ -30,7 +31,7 @@ def main():
     print(f"errors = {errors}")
 
     # STOP to DONE is timed at this corner's own full scale, never beyond it
-    full_scale = read_conversions(read_plot(folder / "fullscale.raw"), vdd, PERIOD, 1)[0]
+    full_scale = read_conversions(read_plot(folder / "fullscale.raw"), vdd, FULL_SCALE_SPAN, 1)[0]
     print(f"full_scale_code = {full_scale.code}")
     if full_scale.done is None:
         print("tconv_ns not measured: the full-scale conversion raised no DONE")

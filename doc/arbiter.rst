@@ -1,17 +1,18 @@
 Arbiter
 =======
 
-The arbiter ``arbiter`` (``xschem/arbiter.sch``) is a mutual-exclusion element that
-decides which of two rising requests came first. Requests ``a`` and ``b`` rise once and
-stay high until re-arm, when both return low. ``ga`` is asserted when ``a`` rose first and
-``gb`` when ``b`` rose first. Neither grant rises until the decision is made, the grant is
-held while both requests stay high, and both grants fall when both requests fall.
+The arbiter ``arbiter`` (``xschem/arbiter.sch``) decides which of two rising requests came
+first. Requests ``a`` and ``b`` rise once and stay high until re-arm, when both return low.
+``ga`` is asserted when ``a`` rose first and ``gb`` when ``b`` rose first. Neither grant
+rises until the decision is made, the grant is held while both requests stay high, and both
+grants fall when both requests fall.
 
 The decision is made by two cross-coupled NAND2 gates, ``latch_a = nand(a, latch_b)`` and
-``latch_b = nand(b, latch_a)``. In each NMOS stack the request transistor is on top and
-the feedback transistor is at ground, so the feedback device keeps its full gate-source
-voltage while the latch regenerates. The first request pulls its own latch node low and
-keeps the other node high.
+``latch_b = nand(b, latch_a)``. In each NMOS stack the feedback transistor is on top and the
+request transistor at ground. The request pins are the stage inputs, which also drive the
+hold chains, and with the request transistor at ground its drain is the stack node, which
+falls with the request whichever side wins. The winning latch node therefore does not couple
+into its own request pin, and the hold chains see the same edge on both inputs.
 
 Each latch node is followed by a metastability filter, an inverter whose PMOS source is the
 other latch node (``filter_a`` is driven by ``latch_a`` and sourced from ``latch_b``). The
@@ -20,9 +21,7 @@ so two latch nodes that hang together at the metastable level keep both grants l
 inverters buffer the filter output to the grant. The first is skewed toward a strong NMOS
 and the second toward a strong PMOS, because only the rising grant is timed.
 
-Both halves are identical device for device, and the bench gives them identical drivers
-and loads, so the systematic decision offset is zero. The search in the bench resolves it
-to 0.6 fs.
+Both halves are identical device for device, so the systematic decision offset is zero.
 
 Ports
 -----
@@ -38,8 +37,8 @@ vdd    inout      supply
 vss    inout      ground
 =====  =========  ==========================================
 
-Each grant drives the select input of one swap_mux (about 50 fF, see
-the swap_mux page) and its wire.
+Each request is driven by the output inverter of a delay unit and also drives one hold
+chain. Each grant drives the select input of one swap_mux and about 5 fF of wire.
 
 Sizes
 -----
@@ -49,73 +48,88 @@ Devices (a half, M1)       W/L (µm)       Reason
 =========================  =============  ===============================================
 M1pr, request pull-up      1/0.13         re-arm only
 M1pf, feedback PMOS        4/0.13         lifts the metastable point toward mid-supply
-M1nr, request NMOS         3/0.18         on top of the stack
-M1nf, feedback NMOS        3/0.18         L 0.18 µm for a lower threshold at slow_cold
+M1nf, feedback NMOS        3/0.18         on top, L 0.18 µm for a lower threshold at slow_cold
+M1nr, request NMOS         3/0.18         at ground, so the request pin sees no latch swing
 M1fp, M1fn, filter         1, 0.3/0.13    small load on the latch nodes
 M1ip, M1in, inverter       0.5, 2/0.13    skewed for the rising grant
 M1op, M1on, grant driver   8, 1/0.13      drives the select input and wire
 =========================  =============  ===============================================
 
-The b half (M2) is the same. The cell has 20 transistors and 6.8 µm² of gate area.
+The b half (M2) is the same. The cell has 20 transistors.
 
 The NAND latch resolves slowly at this supply because at its metastable point both
-transistor types are close to threshold. A bare pair of cross-coupled inverters has a time
-constant of about 24 ps at tt and the loaded latch about 38 ps. The kit shows a reverse
-short-channel effect, so a longer NMOS has a lower threshold (0.51 V at L = 0.13 µm and
-0.44 V at L = 0.18 µm, ss at −40 °C), and L = 0.18 µm was chosen for the latch NMOS as a
-balance between tt speed and slow_cold regeneration.
+transistor types are close to threshold. The kit shows a reverse short-channel effect, so a
+longer NMOS has a lower threshold (0.51 V at L = 0.13 µm and 0.44 V at L = 0.18 µm, ss at
+−40 °C), and L = 0.18 µm is used for the latch NMOS.
 
 Measured figures
 ----------------
 
-The bench ``benches/arbiter_char.sp`` drives each request through an ``sg13g2_inv_1`` and
-``sg13g2_inv_2`` pair from PWL sources. Each grant is loaded with the select input of one
-swap_mux and 5 fF. Resolution runs from the later request at vdd/2 to the grant at vdd/2,
-and a negative value would mean the grant came before the later request. The decision
-offset is the a-minus-b arrival at which the decision flips, found by 13 halvings of a
-5 ps interval with ``alterparam`` in the control loop.
+The bench ``benches/arbiter_char.sp`` drives each request from a PWL source through an
+``sg13g2_inv_1`` and an inverter of a PMOS 2/0.13 µm and an NMOS 1/0.13 µm, the output
+inverter of a delay unit. Each request is also loaded by an ``sg13g2_inv_1``, the first cell
+of its hold chain. Each grant is loaded with the select input of one swap_mux and 5 fF.
+Resolution runs from the later request at vdd/2 to the grant at vdd/2, and the worse of
+the two orders is given. The decision offset is the a-minus-b arrival at which the decision
+flips, found by 13 halvings of a 5 ps interval with ``alterparam`` in the control loop.
+
+Command: ``signoff sim signoff/rostime.toml arbiter_char --corner C`` for each corner C.
 
 ==================================  ======  =========  ========
 Figure                              tt      slow_cold  fast_hot
 ==================================  ======  =========  ========
-resolution, 100 ps apart (ps)       52.2    131.7      15.2
-resolution, 10 ps apart (ps)        176.0   296.7      126.4
-resolution, 1 ps apart (ps)         254.8   514.3      179.3
+resolution, 10 ps apart (ps)        187.9   349.5      125.4
+resolution, 5 ps apart (ps)         209.4   403.1      141.0
+resolution, 1 ps apart (ps)         257.8   533.6      174.5
 a-first minus b-first at 1 ps (ps)  0       0          0
 decision offset (ps)                0.0001  0.0001     0.0001
-request slew, 10-90 (ps)            37.0    49.4       29.6
-grant slew, 10-90 (ps)              66.6    87.9       52.6
-grant fall after re-arm (ps)        556     866        401
-losing grant peak (mV)              0.20    0.12       0.26
-energy per cycle (fJ)               177     137        227
+request slew, 10-90 (ps)            65.1    90.5       49.8
+grant slew, 10-90 (ps)              45.8    61.0       36.6
+grant fall after re-arm (ps)        522     813        374
+losing grant peak (mV)              0.18    0.09       0.26
+energy per cycle (fJ)               151     116        195
 ==================================  ======  =========  ========
 
 The energy is that of one arbiter over one decision and re-arm, including charging one
-select input of the swap_mux.
+select input of the swap_mux. Mismatch of the offset was not run on this version.
 
-Over 30 mismatch seeds at tt the decision offset has a standard deviation of 0.40 ps at the
-arbiter pins (0.44 ps referred to the PWL sources, because the input capacitance of the
-arbiter mismatches too) and a mean of −0.03 ps. For that run the stdcell drivers were
-free of mismatch, and mismatch was switched on as described for the swap_mux, with the kit
-section ``mos_tt_mismatch`` and ``.option seed=N`` for N = 1 to 30.
+Speed
+-----
 
-The figures were produced by ``benches/arbiter_char.sp`` in plain ngspice 45, wrapped with
-the corner's model section, ``.temp``, ``.param vdd``, ``.option method=gear reltol=1e-4``,
-the stdcell netlist and ``build/xschem/arbiter.spice`` and ``build/xschem/swap_mux.spice``.
-Once the bench is listed, ``signoff sim signoff/rostime.toml arbiter_char --corner tt``
-runs the same deck, and it printed the same tt figures. A run takes about 2 minutes, most
-of it in the offset search.
+The resolution sets the hold pair of every swap stage (see the swap_mux page), and the
+hold pair is too long for the conversion time at both corners. The following attempts to
+make the cell faster were run in plain ngspice on a copy of the cell with sized parameters,
+with the same drivers and loads as the bench (requests 0, 1, 5 and 10 ps apart):
+
+1. Sizing, request NMOS still on top. L of 0.25 µm and 0.35 µm for the latch NMOS made it
+   slower (slow_cold, 10 ps: 337 and 389 ps against 314 ps). A feedback PMOS of 2.5 µm
+   or 6 µm, a request NMOS of 6 µm, a feedback NMOS of 5 µm, and L = 0.15 µm with a
+   stronger grant driver each moved the 10 ps figure at slow_cold by 13 ps or less.
+2. A filter NMOS (gate on the other latch node, source on its own node) into a single
+   grant inverter, with a PMOS keeper gated by the grant and a reset PMOS gated by the
+   request. It removed one inverter and gave 197 ps at tt for 5 ps and 306 ps at slow_cold
+   for 10 ps (205 and 314 ps before). The gain is small against its new ratioed node, and
+   it was not adopted.
+3. The request NMOS at ground, adopted to stop the kickback described below, costs
+   35 ps at slow_cold for 10 ps (314 to 350 ps) and 4 ps at tt for 5 ps.
+
+The time constant of the loaded latch is about 30 ps at tt and about 80 ps at slow_cold,
+against the conversion budget's need of about 170 ps at tt for 5 ps and about 250 ps at
+slow_cold for 10 ps. No sizing of this latch reaches that, so the figure stays open.
 
 Design problems met
 -------------------
 
-With balanced buffer inverters (1 µm and 0.5 µm, then 4 µm and 2 µm), a lone request took
-250 ps to its grant, and resolution at 100 ps was 150 ps. The filter output rose in about
-90 ps and each inverter then switched on a slow input. Skewing both inverters toward the
-rising grant brought resolution at 100 ps to about 60 ps.
+With the request NMOS on top of the stack, the falling latch node of the winner coupled
+through its gate-drain capacitance into its own request pin, which also drives the hold
+chain. The leading edge reached the multiplexer late, and a swap stage lost 4 ps of a 50 ps
+residual at tt (1 ps at 1 ps). With the request NMOS at ground the stack node falls with
+the request on both sides, and the loss at 50 ps dropped to 1.1 ps, most of which is now
+the grant settling in the multiplexer.
 
-Resolution at 1 ps was 666 ps at slow_cold with 2 µm latch devices at L = 0.13 µm. The
-latch NMOS at L = 0.18 µm and the 4 µm feedback PMOS brought it to 549 ps in the same bench.
+With balanced buffer inverters (1 µm and 0.5 µm, then 4 µm and 2 µm), a lone request took
+250 ps to its grant. Skewing both inverters toward the rising grant brought resolution at
+100 ps apart from 150 ps to about 60 ps.
 
 With a 0.5 µm request pull-up the grant fell 1.07 ns after the requests at slow_cold. The
-1 µm pull-up brings this to 0.87 ns at little cost in resolution.
+1 µm pull-up brings this to 0.8 ns at little cost in resolution.

@@ -2,65 +2,94 @@ Bias generator
 ==============
 
 The bias generator ``bias_gen`` (``xschem/bias_gen.sch``) sets the gate
-voltages of the starving devices in the delay lines. Each of the four groups
-of delay units has a pair of lines, ``vbn_*`` for the NMOS starving devices
-and ``vbp_*`` for the PMOS ones. Each line is the gate of a diode (MND_* or
-MPD_*) whose current is a copy of the 10 uA reference, and the range input
-divides every copy by exactly 4.
+voltage of the starving devices of each group of delay units (``vbn_fast``,
+``vbn_off``, ``vbn_80``, ``vbn_20``) and the gate voltage of the keepers
+(``vbk``). Each ``vbn_*`` line comes from a replica loop: one finger of the
+unit's starving device, under a copy of its share of the unit's switch held
+on, carries the group's current divided by the unit's 12 fingers. A PMOS
+mirror of ``iref`` feeds that current into the replica's drain, and the loop
+sets ``vbn_*`` so that the finger takes exactly this current with its drain at
+0.7 vdd, the unit's timed node at mid-ramp.
 
-The range is set by finger count at the group outputs, not at the master.
-Every mirror finger in the cell is the same device (1 um by 16 um for NMOS,
-0.5 um by 8 um for PMOS) and carries the same current in both ranges, 0.125
-uA for NMOS and 0.1 uA for PMOS. A group with count n has n fingers that are
-always on and 3n fingers whose gates are switched, to the mirror gate line in
-the fine range and to the rail in the coarse range. No gate voltage and no
-finger current density changes with the range, and the gate switches carry
-no DC current.
+Replica loop
+------------
 
-Every mirror is cascoded, the master included. Each output has a cascode with
-its own finger count and the same gate switching, so the cascode's current
-density is constant as well, and the mirror drains sit at the master's drain
-voltage in both ranges (at fast_hot the master cascode leaves saturation, see
-Limits). The cascode gates are driven from ``vcn``
-and ``vcp``, which hold the mirror drains about 0.13 V (slow_cold) to 0.22 V
-(fast_hot) from their rail. That is low enough for the fast group's stack to
-fit under ``vbp_fast``, which is 0.237 V at slow_cold in the fine range.
+The drain node ``d_*`` of each replica is held at ``vref`` (0.7 vdd) by a
+common-gate PMOS (MPC_*). The mirror feeds the replica's current plus a small
+bias current into ``d_*``, and MPC_* passes whatever the replica does not take
+on to the line ``vbn_*``, where a matched NMOS (MNB_*) takes the bias current
+back out. The line is a current-summing node loaded by its MIM capacitor, so
+the loop settles where MPC_* carries exactly the bias current, and the
+replica then carries exactly the mirror's group current. If the replica takes
+too little, the excess charges the line and raises ``vbn_*``.
 
-The current paths are the following:
+The common-gate stage is the loop's amplifier. It keeps ``d_*`` at a low
+impedance (about 1/gm of MPC_*), so the only slow node in the loop is the line
+itself, and the MIM capacitor on it is the dominant pole by a wide margin. The
+return ratio is gm of the replica over the line capacitance, and the next pole
+(the drain node) lies about two decades higher, which gives a phase margin of
+85 to 90 degrees. A voltage amplifier comparing ``d_*`` with ``vref`` was
+considered first and was not used. The drain node then sits at the full
+output resistance of the replica (36 Mohm at 0.28 uA, from an ac run at tt),
+which makes it a second integrator near 1 MHz. By estimate from these
+small-signal values, a loop slow enough to keep 60 degrees needs an amplifier
+transconductance of 0.1 to 2 uS, which slews a 16 pF line over a range change
+in 50 to 100 us.
 
-- The NMOS master MN0 (80 fingers) takes ``iref`` through its cascode MNC0.
-  The reference node is the NMOS gate line, in the low-voltage cascode
-  connection.
-- The NMOS group outputs (MN_*, MNS_* with cascodes MNC_*, MNSC_*) sink the
-  current of MPD_*, which sets ``vbp_*``.
-- Eight NMOS fingers (MNF, MNFC) feed 1 uA into the PMOS master MP0 (10
-  fingers) and its cascode MPC0, whose drain is the PMOS gate line ``vgp``.
-- The PMOS group outputs (MP_*, MPS_* with cascodes MPC_*, MPSC_*) source the
-  current of MND_*, which sets ``vbn_*``.
+Going into the coarse range the mirror current falls to a quarter while the
+line still holds the fine voltage, so the replica pulls ``d_*`` down and
+MPC_* turns off. The line then has to be discharged. MPD_* detects the
+collapse of ``d_*`` and turns on MNP_*, which pulls the
+line down until the replica current falls back to the mirror's and ``d_*``
+recovers. MND_* holds the detector low in normal operation, at fast_hot too.
+Going into the fine range the surplus current of the mirror charges the line
+through MPC_*, which needs no help.
 
-``vbn_*`` is therefore not a copy of ``vbp_*``. Both lines of a group are one
-cascoded mirror away from their master.
+The bias current of MPC_* does not take the range step. Any difference
+between the bias fed in (MPB_*) and the bias taken out (MNB_*) is an error on
+the replica current that does not scale with the range, so both are small
+(0.07 uA, 0.14 uA in the fast loop) and both come from the same PMOS finger
+type: MPB_* are 0.25 um fingers on the PMOS gate line, and MNB_* mirror MNBB,
+which is fed by a 0.25 um finger on the same line.
 
-The cascode bias is taken from the reference without a loop. MNB (4 NMOS
-fingers on the gate line) pulls 0.5 uA through the PMOS diode MPB, which
-gives ``vcp``. MPBC copies that current into the long NMOS diode MNBD, which
-gives ``vcn``. The chain starts at ``iref``, so it has no zero-current state
-and needs no start-up circuit.
+Reference and ranges
+--------------------
 
-The inverter MPI, MNI makes ``coarse_b``. Four transmission gates connect the
-switched gate lines ``gn_sw``, ``cn_sw``, ``gp_sw`` and ``cp_sw`` to ``iref``,
-``vcn``, ``vgp`` and ``vcp`` in the fine range, and in the coarse range MNR_*
-and MPR_* hold them at the rail. In the coarse range MPU_* also pull the
-middle node of each switched NMOS stack (``bn_*``) to ``vdd``, which leaves
-the off cascode with its gate 0.45 V or more below both of its terminals.
-This is needed because an lv NMOS finger carries about 1 nA at zero gate
-voltage at fast_hot. Without MPU_* the off stacks add about 2.3% to the
-coarse currents at fast_hot, and the step of the fast group's MPD current
-falls to 3.90. The PMOS stacks leak far less and have no such device.
+``iref`` (10 uA) flows into the NMOS master MN0, 38 fingers of 1 um by 8 um.
+MNF copies 4 fingers' worth into the PMOS master MP0, whose gate line ``vgp``
+drives every group mirror. All PMOS mirror fingers are 1 um by 4 um and carry
+0.263 uA. Each group has c fingers that are always on and 3c fingers whose
+gates are switched, to ``vgp`` in the fine range and to vdd in the coarse
+range, so the 4:1 step is set by finger count alone and is applied to every
+group at once. The switched fingers' drains stay on ``d_*``, which the loop
+holds at the same voltage in both ranges. MNT_GP, MPT_GP and MPU_GP do the
+switching, and MPI, MNI make ``coarse_b``.
 
-Each line has a 2 pF MIM capacitor to its own rail (``vbn_*`` to ``vss``,
-``vbp_*`` to ``vdd``), with the line on the top plate so that the bottom
-plate's parasitic capacitance sits on the rail.
+The count of the 20 ps group is the finger count of MP_20 (c) and MPS_20
+(3c). A change of its ratio changes these two devices and nothing else. One
+finger more or less moves that group by 1/12, so a finer setting would need
+a second, smaller finger on both devices.
+
+``vref`` is the tap of ten equal ``rppd`` segments (115 um by 0.5 um each,
+about 600 kohm in all, 2 uA). A divider of equal segments gives 0.7 vdd at
+every corner and supply, independent of the sheet resistance, which is what
+the unit's mid-ramp voltage follows. A stack of diode-connected devices would
+not track vdd in that ratio. MPREF, a copy of the common-gate finger at the
+same current density, turns ``vref`` into the common gate line ``vcg``, so
+each ``d_*`` sits within about 10 mV of ``vref`` (0.829 to 0.833 V at tt).
+
+The keeper line ``vbk`` is the gate of MPK, a copy of the unit's keeper
+current source (0.5 um by 2 um), diode-connected through MPKS, a copy of the
+keeper's switch held on. MNK sinks k from the NMOS master line with 6 fingers
+of 0.72 um by 8 um, 0.2 uA a finger, so k moves in steps of 0.2 uA by finger
+count. It takes no range step.
+
+Every current in the cell starts from ``iref``, the amplifiers' bias
+included, and the loops have no stable state with zero current: with
+``vbn_*`` at zero the mirror charges ``d_*``, and MPC_* passes the whole
+mirror current into the line. The cell therefore needs no start-up circuit,
+and the testbench starts from a zero state with the supply ramping up (see
+Start-up).
 
 Ports
 -----
@@ -70,14 +99,11 @@ Port       Direction Description
 ========== ========= ==================================================
 iref       input     reference current into the pin, 10 uA
 coarse     input     range select, 1 for coarse (logic level)
-vbn_fast   output    NMOS gate line, fast lines and equalizers
-vbp_fast   output    PMOS gate line, fast lines and equalizers
-vbn_off    output    NMOS gate line, D0 slow line
-vbp_off    output    PMOS gate line, D0 slow line
-vbn_80     output    NMOS gate line, D1 to D5 slow lines
-vbp_80     output    PMOS gate line, D1 to D5 slow lines
-vbn_20     output    NMOS gate line, D6 and D7 slow lines
-vbp_20     output    PMOS gate line, D6 and D7 slow lines
+vbn_fast   output    starving gate line, fast lines (42 units)
+vbn_off    output    starving gate line, D0 slow line (8 units)
+vbn_80     output    starving gate line, D1 to D5 slow lines (31 units)
+vbn_20     output    starving gate line, D6 and D7 slow lines (3 units)
+vbk        output    keeper gate line, every unit (84), no range step
 vdd        inout     supply
 vss        inout     ground
 ========== ========= ==================================================
@@ -85,304 +111,318 @@ vss        inout     ground
 Groups
 ------
 
-Currents are nominal, in uA, fine range over coarse range.
+Nominal currents in uA. The unit current is 12 times the replica current.
 
-======= ===== ======= ============= ============= ==============
-Group   Count Fingers MPD_* current MND_* current Starving units
-======= ===== ======= ============= ============= ==============
-fast    9     36 / 9  4.5 / 1.125   3.6 / 0.9     about 50
-off     1     4 / 1   0.5 / 0.125   0.4 / 0.1     8
-80      3     12 / 3  1.5 / 0.375   1.2 / 0.3     31
-20      6     24 / 6  3.0 / 0.75    2.4 / 0.6     3
-======= ===== ======= ============= ============= ==============
-
-The count of the 20 ps group sits in the finger count (and width) of its
-eight stack devices: MN_20, MNC_20, MP_20 and MPC_20 have n fingers, and
-MNS_20, MNSC_20, MPS_20 and MPSC_20 have 3n. A trim changes these eight and
-nothing else.
+======= ============ ============= ============= ========== ============
+Group   MP_* fingers MPS_* fingers Replica, fine Unit, fine Unit, coarse
+======= ============ ============= ============= ========== ============
+fast    18           54            20.0          240        60
+off     2            6             2.22          26.7       6.67
+80      6            18            6.67          80         20
+20      12           36            13.3          160        40
+======= ============ ============= ============= ========== ============
 
 Devices
 -------
 
-All devices are ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with the junction areas
-of the kit model's defaults for their finger count. Sizes are width over
-length of one finger, times the number of fingers.
+All devices are ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with junction areas for
+their finger count. Sizes are width over length of one finger, times the
+number of fingers.
 
 =================== ===================== =====================================================
 Device              Size                  Reason
 =================== ===================== =====================================================
-MN0                 1u/16u x 80           master, 0.125 uA a finger in weak inversion, gate
-                                          line 0.29 V at tt
-MNC0                1u/4u x 80            master cascode, same finger as the output cascodes
-MN_*, MNS_*         1u/16u x n, x 3n      output fingers, whose current moves 0.3 to 0.7%
-                                          per 10 mV of drain voltage (1 to 4% for a
-                                          0.3u/16u finger in moderate inversion)
-MNC_*, MNSC_*       1u/4u x n, x 3n       low vdss (0.097 V at slow_cold) for the fast stack
-                                          under vbp_fast, and small gate area because the
-                                          switched gates draw their charge from vcn (2u/16u
-                                          cascodes on a 0.1 uA bias took over 25 us to
-                                          return to fine)
-MPU_*               0.15u/2u              lifts bn_* in the coarse range against leakage
-MNB                 1u/16u x 4            0.5 uA for the cascode bias
-MPB, MPBC           0.4u/4u               vcp diode and its copy, PMOS mirror drains 0.19 to
-                                          0.24 V below vdd
-MNBD                1u/18u                vcn diode, whose gate voltage falls more slowly
-                                          with temperature than the cascodes', so the NMOS
-                                          mirror drains sit at 0.125 V cold and 0.217 V hot
-MNF, MNFC           1u/16u, 1u/4u x 8     1 uA feed for the PMOS master, large against the
-                                          gate current of the switched PMOS fingers (about
-                                          0.5 nA at fast_hot, fine range only)
-MP0, MPC0           0.5u/8u, 0.5u/2u x 10 PMOS master, 0.1 uA a finger
-MP_*, MPS_*         0.5u/8u x n, x 3n     PMOS output fingers
-MPC_*, MPSC_*       0.5u/2u x n, x 3n     PMOS cascodes
-MPD_*               1.34u/3u              W/L for 176 uA in a fast starving PMOS at tt,
-                                          L 3 um for a starving step at 0.6 V of 4.06 to
-                                          4.12 over the corners (3.85 to 4.08 with L 1 um)
-MND_*               0.49u/2.7u            W/L for 173 uA in a fast starving NMOS at tt,
-                                          L 2.7 um for 172 to 176 uA over the corners
-                                          (149 to 234 uA with L 1 um)
-MPI, MNI            1u, 0.5u / 0.13u      coarse_b
-MNT_*, MPT_*        0.3u/0.5u             gate switches, no DC current, L 0.5 um for low
-                                          leakage when hot
-MNR_GN, MNR_CN      0.3u/0.5u             switched NMOS gates to vss in the coarse range
-MPR_GP, MPR_CP      0.3u/0.5u             switched PMOS gates to vdd in the coarse range
-CP_*, CN_*          ``cap_cmim`` 36u/36u  about 2 pF of line decoupling
+MN0                 1u/8u x 38            NMOS master, 0.263 uA a finger. 38 rather than 36
+                                          because the copy through MNF, whose drain sits
+                                          0.3 V above the master's, ran 9.5% high with 36
+MNF                 1u/8u x 4             feed of the PMOS master
+MP0                 1u/4u x 4             PMOS master, same finger as the group mirrors
+MP_*, MPS_*         1u/4u x c, x 3c       group mirrors, weak inversion, 0.36 V drain-source
+                                          headroom at 0.7 vdd is enough at slow_cold
+MNT_GP, MPT_GP      0.3u/0.5u             gate switch of MPS_*, no dc current
+MPU_GP              0.3u/0.5u             MPS_* gates to vdd in the coarse range
+MPI, MNI            1u, 0.5u / 0.13u      ``coarse_b``
+MNW_*               0.17u/0.15u           a twelfth of the unit's 2u/0.13u switch, held on.
+                                          L 0.15 um gives the unit's switch drop at tt
+                                          (with L 0.13 um the unit's step was 3.968 at tt)
+MNX_*               1u/0.5u               one finger of the unit's starving device
+MPB_*               0.25u/4u x 1 (x 2)    bias fed into ``d_*``, 0.07 uA a finger
+MPC_*               0.25u/1u x 1 (x 2)    common gate, holds ``d_*`` at ``vref``
+MNB_*               0.25u/8u x 1 (x 2)    returns the bias from the line
+MPBB, MNBB          0.25u/4u, 0.25u/8u    bias line ``vbb`` for MNB_*, MND_* and MNREF
+MPD_*               0.15u/8u              detects a collapsed ``d_*``, long so that it stays
+                                          off at fast_hot (0.4 V source-gate there)
+MND_*               0.25u/8u x 4          holds the detector output low, 0.26 uA
+MNP_*               0.15u/2u              discharges the line into the coarse range, long
+                                          for low leakage when off
+C_*                 cap_cmim 100u/100u    15.4 pF a line, dominant pole, holds the line
+                                          against the units' kick (see Decoupling)
+R1 to R10           rppd 0.5u/115u        divider for ``vref``, 60 kohm a segment
+MPREF, MNREF        0.25u/1u, 0.25u/8u    ``vcg`` at the common gates' current density
+CG                  cap_cmim 36u/36u      about 2 pF on ``vcg``, shared by the four loops
+MPK                 0.5u/2u               copy of the keeper current source
+MPKS                0.3u/0.13u            copy of the keeper switch, held on. Its size must
+                                          follow the unit's keeper switch
+MNK                 0.72u/8u x 6          k = 1.2 uA, 0.2 uA a finger
+CK                  cap_cmim 36u/36u      about 2 pF from ``vbk`` to vdd
 =================== ===================== =====================================================
 
-The NMOS density is 0.125 uA and the PMOS density 0.1 uA because the
-``vbp_*`` lines settle slowest (31 PMOS gates on ``vbp_80``). With 0.1 uA
-NMOS fingers, ``vbp_80`` took 12.4 us to settle into the coarse range at tt.
+The fast loop uses two fingers of MPB, MPC and MNB (0.14 uA), the other
+loops one.
 
-The nominal supply current in the fine range is the reference (10 uA), the
-NMOS outputs (9.5 uA), the PMOS outputs (7.6 uA), the PMOS master feed (1
-uA) and the cascode bias (1 uA), 29.1 uA in all. In the coarse range the
-outputs take a quarter, and the total is 16.3 uA.
+Decoupling
+----------
 
-Testbench
----------
+During a conversion a unit's starving device goes from the triode region
+(drain at ground) to saturation when its switch closes, and back when its
+timed node has been discharged. Its gate charge changes on the way and
+returns afterwards, so the line sees a kick that lasts about as long as the
+ramp and leaves no net charge. A scratch deck with one 12-finger starving
+device on a 10 pF line at tt, its drain stepped to 0.84 V and ramped back to
+zero in 300 ps, gave a kick of 8.6 fC at a gate voltage of 0.55 V, 6.1 fC at
+0.40 V, 5.2 fC at 0.34 V and 4.5 fC at 0.27 V, and 0.004 fC left at the end.
 
-``benches/bias_char.sp`` feeds 10 uA into ``iref`` from an ideal source and
-drives ``coarse`` through two ``sg13g2_inv_1``. Each line drives the starving
-devices of its group, one device with ``m`` set to the unit count, with the
-drains held at vdd/2. Three of the 50 fast units are separate devices with
-their drains held at 0.4, 0.6 and 0.8 V. The loads, drivers and reference
-have supplies of their own, so ``block_*`` is the current of the cell plus
-the reference.
+With 15.4 pF of MIM capacitance and the idle gates of the line's units (57
+fF a unit in the triode region), one unit's kick moves each line by at most
+0.1% of its voltage:
 
-The transient runs 30 us in the fine range, 30 us in the coarse range and 30
-us in the fine range again. Values are read at the end of each window. The
-diode currents are read from MND_* and MPD_* and the cascode bias points from
-the cascodes, by device name, so the deck needs the schematic netlist. The
-figures are the following:
+======== ========== ======== ======= ============
+Line     Level (tt) Kick     Line C  Kick / level
+======== ========== ======== ======= ============
+vbn_fast 0.557 V    8.6 fC   17.8 pF 0.087%
+vbn_off  0.342 V    5.2 fC   15.9 pF 0.096%
+         0.270 V    4.5 fC   15.9 pF 0.105%
+vbn_80   0.427 V    6.5 fC   17.2 pF 0.089%
+vbn_20   0.501 V    7.8 fC   15.6 pF 0.100%
+======== ========== ======== ======= ============
 
-- ``step_*_n`` and ``step_*_p`` are the fine over the coarse current of MND_*
-  and MPD_*, and ``step_error_max_pct`` is the largest deviation from 4.
-- ``ratio_*`` are group diode currents over the fast group's, and
-  ``ratio_error_max_pct`` is the largest deviation from the count ratio.
-- ``starve_*`` and ``map_*`` are currents of one starving unit.
-- ``settle_*`` is the last time after a range change at which a line's
-  starving current lies outside 0.1% of its settled value.
-- ``repeat_*_ppm`` compares the fine currents at 30 us and at 90 us.
-- ``casc_margin_*_mv`` is the smallest drain-source voltage above the kit
-  model's saturation voltage (vdss) over the output, feed and PMOS master
-  cascodes, switched cascodes in the fine range only.
-  ``master_casc_margin_mv`` is the same for MNC0.
+Two units ramping on the same line at once (one edge on each line of a
+pair) double these figures. The loops are far slower than a ramp (unity
+crossing 129 to 695 kHz), so the line recovers by the return of the charge,
+not by the loop.
 
-The figures below were made with ``signoff sim CONFIG bias_char --corner
-CORNER --schematic``, with CONFIG listing the deck as bench ``bias_char`` and
-the netlist from ``make build/xschem/bias_gen.spice``. A plain ngspice 45
-batch run of the same deck, with the corner's ``.lib`` lines, ``.temp`` and
-``.param vdd`` placed after the title line and the netlist and standard cells
-included, gives the same values.
+Testbenches
+-----------
+
+``benches/bias_char.sp`` (bench ``bias_char``) feeds 10 uA into ``iref``
+from an ideal source and drives ``coarse`` through two ``sg13g2_inv_1``. Each
+line carries its group's starving gates as one NMOS of 1 um by 0.5 um
+fingers (12 a unit, drain and source at ground) and 50 fF of wire, and
+``vbk`` carries 84 keeper gates. One unit leg a group, a 2u/0.13u switch held
+on above a 12-finger starving device with its drain held at 0.7 vdd, gives
+the unit's current. One keeper leg (source, switch held on, drain at 0.7 vdd)
+gives k. The supply and the reference ramp up from zero in 1 us, the
+transient runs 40 us in the fine range, 30 us in the coarse range and 30 us
+in the fine range again, and values are read at the end of each window. The
+replica currents are read from MNX_* by device name, so the deck needs the
+schematic netlist.
+
+- ``unit_*`` is the unit leg's current, ``step_*`` its fine over coarse
+  ratio, ``replica_step_*`` the same for the replica itself, and
+  ``step_error_max_pct`` the largest deviation of ``step_*`` from 4.
+- ``ratio_*`` are unit currents over the fast group's (nominal 1/9, 1/3,
+  2/3), and ``ratio_error_max_pct`` the largest deviation.
+- ``settle_*`` is the last time after a range change at which a unit's
+  current lies outside 0.1% of its settled value, and ``startup_*`` the same
+  from the start of the supply ramp.
+- ``block_*`` is the current of the cell plus the reference.
+
+``benches/bias_loop.sp`` (bench ``bias_loop``) has the same loads and finds
+the return ratio of each loop in each range from two AC runs at the
+operating point. A 1 A AC current is injected into the replica's drain from
+outside the cell, by its flattened name (``iinj_fast 0 xbias.d_fast``), which
+gives the drain impedance with the loop closed. The line is then held at its
+operating-point voltage by an ideal source on the port (through 1 mohm, 1
+Tohm while the loop is closed), which removes the replica's feedback, and the
+drain impedance is found again. The return ratio is T = Z_held/Z_closed - 1,
+and the phase margin is 180 degrees plus the phase of T where its magnitude is 1,
+interpolated on log|T| between the two points around it (20 points a
+decade). ``phase_margin_deg`` is the worst of the eight loops and ranges.
+
+Two checks were made at tt in a scratch deck, not kept:
+
+- A 20 nA dc current into ``xbias.d_off`` from the top level raised the
+  replica current of the offset loop by 19.99 nA and left MPC_off's current
+  unchanged, so a top-level element on ``xbias.d_*`` is connected to the node
+  inside the cell.
+- The fast loop, fine range, broken at the replica's gate (the replica gate
+  driven with 0.5566 V plus 1 V AC, the line held at its dc level through
+  1 TH) gave a unity crossing at 664.9 kHz and 84.89 degrees of phase margin,
+  against 662.3 kHz and 84.90 degrees from ``bias_loop``.
+
+Every figure below was made with ``signoff sim signoff/rostime.toml
+bias_char --corner CORNER`` and ``signoff sim signoff/rostime.toml bias_loop
+--corner CORNER`` on the schematic netlist (``make all``).
 
 Results
 -------
 
-Range step, diode current in the fine range over the coarse range:
+Loop stability, phase margin in degrees and unity crossing in kHz:
 
-==================== ====== ========= ========
-Figure               tt     slow_cold fast_hot
-==================== ====== ========= ========
-step_fast_n          3.9980 3.9990    3.9915
-step_fast_p          3.9914 3.9883    3.9885
-step_off_n           3.9987 3.9993    3.9943
-step_off_p           3.9980 3.9971    3.9961
-step_80_n            3.9985 3.9992    3.9937
-step_80_p            3.9968 3.9949    3.9959
-step_20_n            3.9986 3.9990    3.9952
-step_20_p            3.9937 3.9911    3.9935
-step_error_max_pct   0.215  0.292     0.288
-==================== ====== ========= ========
+===== ====== ============ ============ ============
+Loop  Range  tt           slow_cold    fast_hot
+===== ====== ============ ============ ============
+fast  fine   84.9 / 662   84.8 / 395   85.1 / 695
+fast  coarse 86.6 / 495   86.9 / 504   86.7 / 484
+off   fine   89.1 / 333   89.3 / 342   89.1 / 322
+off   coarse 89.8 / 135   89.8 / 142   90.2 / 129
+80    fine   87.3 / 496   87.7 / 496   87.4 / 491
+80    coarse 88.9 / 264   89.0 / 273   88.9 / 253
+20    fine   84.8 / 598   85.3 / 553   84.9 / 620
+20    coarse 86.6 / 421   87.0 / 428   86.7 / 411
+worst        84.8         84.8         84.9
+===== ====== ============ ============ ============
+
+The dc return ratio is 40 dB (offset loop, coarse range, fast_hot) to 69 dB.
+
+Unit currents in uA, and the range step of the unit leg and of the replica:
+
+================== ======= ========= ========
+Figure             tt      slow_cold fast_hot
+================== ======= ========= ========
+unit_fast_fine     246.4   231.1     257.1
+unit_fast_coarse   61.73   58.76     64.24
+unit_off_fine      27.42   26.20     28.44
+unit_80_fine       82.32   78.31     85.64
+unit_20_fine       164.7   156.2     171.6
+step_fast          3.992   3.933     4.002
+step_off           3.996   3.976     3.995
+step_80            4.002   3.980     4.014
+step_20            4.000   3.979     4.010
+replica_step_fast  4.000   4.001     3.997
+replica_step_off   3.997   4.001     3.996
+replica_step_80    3.999   4.001     4.001
+replica_step_20    3.999   4.000     3.998
+step_error_max_pct 0.21    1.68      0.36
+================== ======= ========= ========
 
 Group ratios (nominal 0.11111, 0.33333 and 0.66667):
 
-==================== ======= ========= ========
-Figure               tt      slow_cold fast_hot
-==================== ======= ========= ========
-ratio_off_n_fine     0.11118 0.11114   0.11136
-ratio_off_n_coarse   0.11116 0.11113   0.11128
-ratio_off_p_fine     0.11158 0.11158   0.11190
-ratio_off_p_coarse   0.11139 0.11134   0.11168
-ratio_80_n_fine      0.33345 0.33339   0.33381
-ratio_80_n_coarse    0.33341 0.33336   0.33363
-ratio_80_p_fine      0.33419 0.33426   0.33472
-ratio_80_p_coarse    0.33374 0.33371   0.33410
-ratio_20_n_fine      0.66704 0.66679   0.66812
-ratio_20_n_coarse    0.66694 0.66677   0.66750
-ratio_20_p_fine      0.66842 0.66785   0.67077
-ratio_20_p_coarse    0.66803 0.66739   0.66993
-ratio_error_max_pct  0.421   0.426     0.706
-==================== ======= ========= ========
+=================== ======= ========= ========
+Figure              tt      slow_cold fast_hot
+=================== ======= ========= ========
+ratio_off_fine      0.11128 0.11337   0.11061
+ratio_off_coarse    0.11115 0.11214   0.11080
+ratio_80_fine       0.33411 0.33886   0.33309
+ratio_80_coarse     0.33324 0.33482   0.33209
+ratio_20_fine       0.66822 0.67583   0.66729
+ratio_20_coarse     0.66681 0.66788   0.66603
+ratio_error_max_pct 0.23    2.03      0.45
+=================== ======= ========= ========
 
-Currents in uA, one starving unit with its drain at vdd/2, and supply:
+Line voltages in volts, fine over coarse:
 
-======================== ====== ========= ========
-Figure                   tt     slow_cold fast_hot
-======================== ====== ========= ========
-mnd_fast_fine_ua         3.609  3.605     3.633
-mpd_fast_fine_ua         4.495  4.489     4.518
-starve_n_fast_fine_ua    173.5  173.5     174.4
-starve_n_fast_coarse_ua  41.10  41.08     41.40
-starve_p_fast_fine_ua    175.9  173.7     179.1
-starve_p_fast_coarse_ua  43.13  42.71     43.53
-starve_n_off_fine_ua     17.64  17.49     17.82
-starve_p_off_fine_ua     18.77  18.61     18.88
-starve_n_80_fine_ua      55.47  55.51     55.81
-starve_p_80_fine_ua      57.90  57.26     58.61
-starve_n_20_fine_ua      114.1  114.2     114.8
-starve_p_20_fine_ua      117.2  115.6     119.4
-block_fine_ua            29.23  29.19     29.38
-block_coarse_ua          16.39  16.37     16.56
-block_fine_uw            35.07  31.52     38.79
-======================== ====== ========= ========
+======== ============= ============= =============
+Line     tt            slow_cold     fast_hot
+======== ============= ============= =============
+vbn_fast 0.557 / 0.401 0.630 / 0.489 0.495 / 0.317
+vbn_off  0.342 / 0.270 0.439 / 0.380 0.249 / 0.166
+vbn_80   0.427 / 0.325 0.510 / 0.425 0.346 / 0.229
+vbn_20   0.501 / 0.370 0.575 / 0.462 0.432 / 0.281
+vbk      0.544         0.393         0.715
+======== ============= ============= =============
 
-``repeat_*_ppm`` is below 0.1 ppm at every corner.
+The keeper current k is 1.194 uA at tt, 1.073 uA at slow_cold and 1.297 uA
+at fast_hot, the same in both ranges.
 
-Settling times to 0.1%, in us, into the coarse range and back into the fine
+Settling to 0.1% of the unit current after a range change, in us (limit 10):
+
+===== ============= ============= =============
+Line  tt            slow_cold     fast_hot
+      coarse fine   coarse fine   coarse fine
+===== ============= ============= =============
+fast  2.06   3.92   2.28   4.22   2.24   3.74
+off   8.48   4.42   8.08   4.64   8.30   4.42
+80    4.72   4.08   4.66   4.28   4.56   3.84
+20    2.74   3.98   2.88   4.22   2.80   3.78
+===== ============= ============= =============
+
+The offset line into the coarse range is the slowest. Once MNP_off has let
+go, it settles linearly with a time constant of about 1.2 us, the line
+capacitance over the replica's gm at 0.55 uA.
+
+Start-up. From the zero state (supply and reference ramping up from 0 V in
+1 us) every loop reaches 0.1% of its fine current within 5.74 us at tt, 7.30
+us at slow_cold and 4.48 us at fast_hot (``startup_*``, latest of the four).
+
+Supply current of the cell and the reference, in uA, and power in the fine
 range:
 
-========= ============= ============= =============
-Line      tt            slow_cold     fast_hot
-          coarse fine   coarse fine   coarse fine
-========= ============= ============= =============
-vbn_fast  4.30   2.92   3.72   2.72   4.78   3.06
-vbp_fast  8.44   4.42   7.46   3.74   9.14   4.84
-vbn_off   7.40   3.90   6.62   3.66   7.80   4.02
-vbp_off   9.16   4.22   8.32   3.72   9.54   4.38
-vbn_80    5.74   3.50   5.08   3.24   6.28   3.72
-vbp_80    10.18  5.10   9.10   4.44   10.90  5.52
-vbn_20    2.14   2.14   1.96   2.22   2.22   2.16
-vbp_20    2.48   1.86   2.32   1.80   2.50   2.62
-========= ============= ============= =============
+============ ===== ========= ========
+Figure       tt    slow_cold fast_hot
+============ ===== ========= ========
+block_fine   58.98 55.86     61.68
+block_coarse 26.00 24.74     27.28
+fine, uW     70.8  60.3      81.4
+============ ===== ========= ========
 
-Line voltages in volts, fine range over coarse range:
+At tt the fine range splits into the reference (10 uA), the replicas (43.9
+uA), the divider (about 2 uA), k (1.2 uA), the PMOS master feed (1.05 uA),
+the detectors (1.05 uA) and the common-gate bias (about 0.5 uA). The cell takes 71 uW,
+36 uW more than the first cell, and the delay units themselves draw current
+only while their ramps run.
 
-========= ============= ============= =============
-Line      tt            slow_cold     fast_hot
-========= ============= ============= =============
-vbn_fast  0.570 / 0.392 0.609 / 0.460 0.534 / 0.326
-vbp_fast  0.379 / 0.625 0.237 / 0.452 0.541 / 0.812
-vbn_off   0.326 / 0.248 0.405 / 0.341 0.250 / 0.159
-vbp_off   0.711 / 0.807 0.526 / 0.609 0.906 / 1.014
-vbn_80    0.420 / 0.307 0.484 / 0.389 0.360 / 0.227
-vbp_80    0.587 / 0.735 0.418 / 0.547 0.770 / 0.933
-vbn_20    0.506 / 0.356 0.556 / 0.431 0.460 / 0.285
-vbp_20    0.469 / 0.672 0.316 / 0.492 0.639 / 0.863
-========= ============= ============= =============
+Attempts
+--------
 
-Cascode saturation margins in mV:
+Both attempts were run with the two commands above at the three corners.
 
-======================== ====== ========= ========
-Figure                   tt     slow_cold fast_hot
-======================== ====== ========= ========
-casc_margin_fine_mv      86.8   15.1      37.4
-casc_margin_coarse_mv    158.0  227.0     37.4
-master_casc_margin_mv    0.3    131.0     -108.2
-======================== ====== ========= ========
-
-At slow_cold the smallest margin belongs to the fast group's NMOS cascodes in
-the fine range, with 0.112 V across them against a vdss of 0.097 V. The
-mirror fingers under them sit 4 mV above their own vdss.
-
-Starving current map
---------------------
-
-One fast-group unit with its drain held at 0.4, 0.6 and 0.8 V, in uA. These
-figures describe the delay unit rather than this cell.
-
-=========== ============= ============= ============= ===== ========= ========
-Device,     tt            slow_cold     fast_hot      Step
-drain       fine / coarse fine / coarse fine / coarse tt    slow_cold fast_hot
-=========== ============= ============= ============= ===== ========= ========
-NMOS 0.4 V  165.5 / 38.08 167.2 / 38.63 164.8 / 37.95 4.346 4.329     4.342
-NMOS 0.6 V  173.5 / 41.10 175.9 / 42.06 172.5 / 40.67 4.221 4.183     4.241
-NMOS 0.8 V  179.8 / 43.71 183.1 / 45.02 178.3 / 42.99 4.115 4.066     4.147
-PMOS 0.4 V  178.1 / 43.63 175.6 / 43.17 181.3 / 44.05 4.081 4.066     4.116
-PMOS 0.6 V  175.9 / 43.13 172.5 / 42.46 179.7 / 43.67 4.079 4.063     4.116
-PMOS 0.8 V  169.9 / 42.35 159.2 / 41.16 176.4 / 43.13 4.011 3.868     4.091
-=========== ============= ============= ============= ===== ========= ========
-
-The starving devices see the exact 4:1 of the diodes through their own
-transfer, which differs from the diode's (other drain voltage, other
-length). The diode lengths were chosen for a relation that holds over the
-corners rather than for a step of 4 at tt. With L = 1.3 um, MND_* gives a
-starving step of 4.01 at tt and 0.6 V, but 3.63 at slow_cold and 4.35 at
-fast_hot. For the same reason the starving NMOS current of the offset group
-is about 9% below its share of the fast group's at every corner (17.6 uA
-against 19.3 uA at tt).
+1. MPD_* 0.15u/4u, MND_* 0.25u/8u x 1, MNP_* 0.15u/1u. At fast_hot the
+   detector output sat at 58 mV, because MPD_* at 0.4 V source-gate carried
+   nearly MND_*'s 66 nA, and each MNP_* took about 20 nA from its line. The
+   loop passes that to the replica as an error, which does not scale with the
+   range: ``replica_step_off`` 4.073 and ``step_error_max_pct`` 1.88 at
+   fast_hot (0.20 at tt, 1.68 at slow_cold). Phase margins were within 0.3
+   degrees of the present ones, settling at most 7.2 us.
+2. Present cell: MPD_* 0.15u/8u, MND_* four fingers, MNP_* 0.15u/2u. The
+   detector output sits within a few mV of ground, and the replica steps lie
+   within 0.11% of 4 at every corner. The weaker pull-down lengthened the
+   offset line's settling into the coarse range from 7.2 to 8.5 us.
 
 Limits
 ------
 
-Residual step error. The NMOS mirror drains still move by 5 to 6 mV between
-the ranges, because an lv NMOS cascode at 0.125 uA has an intrinsic gain of
-only 30 to 50. This leaves up to 0.3% on the NMOS outputs (``step_*_p``).
-The same drain shift between groups, whose diode voltages differ by up to
-0.37 V, gives the ratio errors of up to 0.7% at fast_hot. On the PMOS
-outputs about 0.1% comes from the gate current of the 50 starving NMOS
-devices, which draw 0.2% of the fine current of ``vbn_fast`` at fast_hot and
-0.1% of the coarse current.
+Switch copy. The loop holds the replica's step within 0.11% of 4, but the
+unit leg's step departs from it at slow_cold (3.933 for the fast group, 1.7%)
+and by up to 0.36% at fast_hot. MNW_* is one narrow device, 0.17u/0.15u,
+while the unit's switch is one 2u/0.13u device, and the two do not drop the
+same voltage over the corners (the difference moves the starving device's
+drain by 25 mV at tt when the length is 0.13 um). In plain ngspice runs of
+the same deck, widths of 0.15 to 0.5 um and lengths of 0.13 to 0.55 um gave
+step errors of 0.2% to 2.1% at tt, and the three tried at every corner
+(0.3u/0.3u, 0.5u/0.45u, 0.5u/0.55u) gave 2.4% to 3.0% at slow_cold. A replica
+switch that is an exact twelfth of the unit's needs the unit's switch drawn
+as 12 fingers of the replica's device. The same cause gives the group ratio
+errors of up to 2.0% at slow_cold, because the groups' switch drops differ.
 
-Master cascode. At fast_hot the NMOS gate line is at 0.228 V, below the
-mirror drain voltage plus the vdss of MNC0, so MNC0 works in its linear
-region and the master's drain sits at 0.185 V against 0.217 V at the
-outputs. The copies then run 0.4 to 0.9% above their nominal share of
-``iref``. Steps and group ratios do not depend on the master, because its
-conditions are the same in both ranges. At tt MNC0 is at the edge of
-saturation.
+Absolute current. The fast unit carries 246 uA at tt against 240 uA, because
+the replica carries 4% more than its share (20.82 uA). MN0's finger count
+sets this.
 
-Headroom at slow_cold. In the fine range ``vbp_fast`` is 0.237 V and holds a
-mirror finger and its cascode with 19 mV to spare (4 mV on the finger, 15 mV
-on the cascode). A larger fast starving current or a lower supply takes this
-stack out of saturation first.
+20 ps group resolution. One finger of MP_20 is 1/12 of that group's current,
+about 3% of its pair's weight. The group's final ratio will need a finer step
+than this.
 
-Settling. Going into the coarse range, ``vbp_80`` is the slowest line,
-10.2 us at tt and 10.9 us at fast_hot. It is set by the transconductance of
-MPD_80 at 0.375 uA against 31 PMOS gates and the 2 pF capacitor.
+Mismatch. No mismatch run was made. A single 1u/0.5u replica finger has a
+threshold spread of about 5.5 mV, which moves a group's current by several
+percent, equally in both ranges, so the group ratios carry it and the range
+step does not.
 
-Mismatch. The corner figures have no mismatch. With the kit's mismatch
-models, ten fixed seeds at tt (the same command with ``--samples 10``) give a
-step standard deviation of 0.3% to 1.2% (0.5% for the fast group, 1.2% for
-the offset group) and a largest step error of 2.0%, and group ratio errors
-up to 2.6%. The spread comes from the matching of the always-on and switched
-fingers in weak inversion. Halving it takes four times the finger area.
+Decoupling area. The four 15.4 pF line capacitors take 40 000 square um.
 
-First cut
----------
+History
+-------
 
-The first cut switched the master diode between 10 fingers (fine) and 40
-(coarse), copied it into each group through a plain NMOS whose drain was
-``vbp_*``, and copied ``vbp_*`` through a plain PMOS into ``vbn_*``. Its step
-was 3.17 to 3.72 and its group ratios were off by up to 16% (0.129 for the
-offset group against 1/9).
-
-Every copy ran at a drain voltage other than that of the device it copied,
-and the difference changed with the range. The master's drain was its own
-gate (0.33 V fine, 0.25 V coarse at tt), while the fast group's mirror drain
-was ``vbp_fast`` (0.39 V fine, 0.61 V coarse). At 1 uA a 1 um by 2 um finger
-carries 11% more at 0.6 V than at its gate voltage, and 3.4% more even at
-L = 16 um.
-
-The present cell keeps the master and every finger density fixed, switches
-finger count at the outputs, cascodes every copy to a fixed drain voltage,
-and takes ``vbn_*`` from a PMOS master instead of from ``vbp_*``.
+The first cell (``vbn_*`` and ``vbp_*`` lines for two-transition units) was
+a plain cascoded mirror with no loop. Every line was the gate of a diode
+(MND_*, MPD_*) carrying a copy of ``iref``, with every mirror finger at a
+fixed density and the 4:1 step made by switching finger gates at the group
+outputs. Its diode currents stepped by 3.99 to 4.00 and its group ratios
+were within 0.7% at every corner, and it drew 29.2 uA (35 uW at tt). The
+starving devices see the step through their own transfer, which differs from
+the diode's in drain voltage and length, so a unit's current stepped by 4.07
+to 4.35 over drain voltage and corner. Before that, a first cut that switched
+the master diode and copied each line through a plain mirror stepped by only
+3.17 to 3.72. The one-transition unit with a keeper needs its starving drain
+copied at the mid-ramp voltage, which a diode cannot do, and the replica
+loops replaced the mirror.

@@ -2,21 +2,26 @@ Delay unit
 ==========
 
 The delay unit ``delay_unit`` (``xschem/delay_unit.sch``) is the element of
-every delay line. It passes a rising edge from ``in`` to ``out`` through two
-current-starved transitions. The first stage pulls the internal node ``x``
-down through the switch MN1 and the NMOS starving device MNS, and the second
-stage pulls ``out`` up through the switch MP2 and the PMOS starving device
-MPS. The starving devices take their gate voltages ``vbn`` and ``vbp`` from
-the bias generator, so a unit's delay is meant to follow t(I) = a + b/I, and a
-pair of a slow and a fast line of equal length is meant to weigh b(1/I_s -
-1/I_f). The range step of the bias generator divides every current by 4, which
-should multiply every pair weight by 4.
+every delay line. It passes a rising edge from ``in`` to ``out`` through one
+current-starved transition. The sharp input edge turns on the switch MN1,
+which discharges the timed node ``x`` through the NMOS starving device MNS on
+``vbn``. A detector of three inverters in a row (MPD1/MND1, MPD2/MND2 and the
+output inverter MPO/MNO) senses ``x`` and gives the next unit a rising edge
+whose shape does not depend on the ramp, so a unit's delay follows
+t(I) = a + b/I and a pair of a slow and a fast line weighs b(1/I_s - 1/I_f).
 
-Re-arm is separate from the timed path. MPR pulls ``x`` to ``vdd`` while
-``rearm_b`` is low and MNR pulls ``out`` to ``vss`` while ``rearm`` is high, so
-the outputs of a line return low all at once and re-arm does not travel
-down the line. MP1 and MN2 are weak keepers that hold ``x`` and ``out`` between re-arm and
-the edge.
+The keeper MPK, a PMOS current source on ``vbk``, feeds ``x`` through the
+switch MPKS. Its current k opposes the ramp, so the delay becomes about
+C·ΔV/(I - k), which lengthens the low-current delays more and centres the
+coarse-to-fine ratio. k takes no range step. MPKS is gated by the first
+detector inverter, so the keeper turns off once the detector trips and costs
+no current after the edge. While the line waits armed, the keeper holds
+``x`` high against leakage.
+
+Re-arm precharges ``x`` through MPR while ``rearm_b`` is low, unstarved. The
+detector then returns ``out`` low by itself, so re-arm does not travel down a
+line. MPR wins over a fast-group starving current if the unit's input is
+still high when re-arm starts.
 
 Ports
 -----
@@ -24,12 +29,11 @@ Ports
 ========= ========= ==============================================
 Port      Direction Description
 ========= ========= ==============================================
-in        input     timed edge, rising
+in        input     timed edge, rising, one switch gate (2u/0.13u)
 out       output    delayed edge, rising
-vbn       input     gate line of MNS
-vbp       input     gate line of MPS
-rearm     input     re-arm, high while the line is reset
-rearm_b   input     complement of ``rearm``
+vbn       input     gate line of the starving device MNS
+vbk       input     gate line of the keeper source MPK, no range step
+rearm_b   input     low while the line is re-armed
 vdd       inout     supply
 vss       inout     ground
 ========= ========= ==============================================
@@ -37,133 +41,223 @@ vss       inout     ground
 Devices
 -------
 
-Sizes are width over length, times the number of fingers. Every device has
-the junction areas of the kit model's defaults for its finger count.
+Sizes are width over length. Every device has the junction areas of its
+finger count (outer diffusion 0.34 um, inner 0.38 um, source outside).
 
-====== ============= ========================================================
-Device Size          Reason
-====== ============= ========================================================
-MN1    2u/0.13u      switch of the first stage, short and wide so that MNS
-                     sets the current
-MNS    10u/1u, 4 f.  NMOS starving device, L of 1 um against the spread of dL
-MP2    4u/0.13u      switch of the second stage
-MPS    20u/1u, 4 f.  PMOS starving device, twice the NMOS width for mobility
-MP1    0.15u/3u      keeper on ``x``, gate ``in``
-MN2    0.15u/3u      keeper on ``out``, gate ``x``
-MPR    1u/0.13u      re-arm pull-up of ``x``, wins over the starved stack
-MNR    0.5u/0.13u    re-arm pull-down of ``out``
-====== ============= ========================================================
+====== ================== ====================================================
+Device Size               Reason
+====== ================== ====================================================
+MN1    2u/0.13u           switch, the unit's whole input load
+MNS    12u/0.5u, 12 f.    starving device, fingers of 1u/0.5u as the bias
+                          replica's finger, so a group's vbn copies exactly
+MPR    1u/0.13u           re-arm pull-up of ``x``, unstarved
+MPD1   4u/0.13u           first detector inverter, sees the ramp; strong so
+                          the trip sits high, and its gate holds most of the
+                          timed charge
+MND1   1u/0.13u           first detector inverter, weak pull-down for re-arm
+MPD2   0.5u/0.13u         second inverter, re-arm only
+MND2   2u/0.13u           second inverter, timed fall of ``d2``
+MPO    2u/0.13u           output inverter, the edge of every line
+MNO    1u/0.13u           output inverter, re-arm
+MPK    0.5u/2u            keeper source, copied by the diode on ``vbk``
+MPKS   0.5u/0.13u         keeper switch, off once the detector trips
+====== ================== ====================================================
 
-The switch and re-arm sizes are the first-cut choice. MN1 and MP2 see the
-starved ramps through their thresholds, and with 0.26 and 0.52 um^2 of gate
-they are below the 1 um^2 that mismatch asks for (see Mismatch).
+The unit has eleven devices and no capacitor. The detector's gate
+(MPD1 and MND1, 0.65 um^2) and the junctions on ``x`` already hold more
+charge than the 80 ps pair allows at a fast current the switch can carry
+(see Limits). The timed charge, taken as b = pair80·I_f/2, is 7.9 fC at tt.
+A cap_cmim of the smallest size (1.14u by 1.14u) added 1.5 fC and made
+pair80 99 ps at the same current.
+
+Bias
+----
+
+Every group's ``vbn`` comes from a replica of one starving finger (1u/0.5u)
+under a switch held on (2u/0.13u), whose drain is held at 0.7·VDD. The
+replica carries I_group/M with M = 12. ``vbk`` is the gate of a diode copy of
+MPK carrying k.
+
+========== =========================== ===========
+Group      Current (fine)              Value
+========== =========================== ===========
+fast       I_f                         190 uA
+offset     I_f/9                       21.1 uA
+80 ps      I_f/3                       63.3 uA
+20 ps      0.672·I_f                   127.7 uA
+keeper     k, both ranges              1.4 uA
+========== =========================== ===========
+
+Every group current is divided by exactly 4 in the coarse range. The 20 ps
+group's share of 0.672 was set from the measured t(I) at tt, where 2/3 gave a
+group ratio of 0.257. The group ratio moves by about 3% for each 1% of share.
 
 Results
 -------
 
-The figures come from ``signoff sim CONFIG pair --corner CORNER`` with
-``benches/pair.sp`` listed in CONFIG as bench ``pair`` and the netlists from
-``make build/xschem/delay_unit.spice build/xschem/bias_gen.spice``. The deck
-times the middle unit of three in each group, with a starved edge at its
-input and a unit at its output, against the middle unit of the fast group.
-Times are in ps.
+``benches/pair.sp`` is listed in ``signoff/rostime.toml`` as bench ``pair``
+and carries its own fixture bias (ideal currents into the replicas above,
+with a bounded high-gain amplifier driving each ``vbn``). A rising edge from
+kit inverters drives three units of each group in a row, and the middle unit
+is timed against the middle fast unit, in the fine range and in the coarse
+range, with the input edge arriving after ``rearm_b`` has risen. The bench
+parameters are ``ifast``, ``fingers``, ``keep`` and ``share20``.
 
-================== ====== ========= ========
-Figure             tt     slow_cold fast_hot
-================== ====== ========= ========
-unit_fast_fine     111.6  152.8     85.3
-pair80_fine        115.3  120.2     96.5
-pair20_fine        22.5   23.0      21.3
-pair_off_fine      505.0  602.2     407.9
-unit_fast_coarse   288.5  348.4     230.3
-pair80_coarse      526.8  659.2     422.7
-pair20_coarse      129.4  160.1     102.4
-pair_off_coarse    2256   2723      1874
-ratio80            4.568  5.483     4.381
-ratio20            5.760  6.947     4.803
-================== ====== ========= ========
+.. code-block:: text
 
-The unit does not meet its targets. Both ratios must lie within 2% of 4 at
-every corner, the fast unit must take no more than about 100 ps at tt in the
-fine range, and pair80 must be 80 ps at tt within 5%. ``ratio20`` is the most
-sensitive figure, because a 20 ps pair is half of a fast unit's b/I term and
-an error in t(I) appears about three times larger in it than in a unit. It
-also depends on the time step: the same deck with a 10 ps step in place of
-20 ps gives 5.675 at tt.
+   make all
+   signoff sim signoff/rostime.toml pair --corner CORNER
 
-Re-arm and energy, measured on the middle unit of each group with its own
-supply, from ``rearm`` crossing vdd/2 to ``x`` at 90% and ``out`` at 10% of
-the supply, and energy over one edge and one re-arm:
+Times are in ps, rise times 20 to 80% of ``out``.
 
-======================== ====== ========= ========
-Figure                   tt     slow_cold fast_hot
-======================== ====== ========= ========
-re-arm, worst group (ps) 229    319       191
-energy, highest (fJ)     79     57        106
-energy, lowest (fJ)      70     49        96
-======================== ====== ========= ========
+=================== ====== ========= ========
+Figure              tt     slow_cold fast_hot
+=================== ====== ========= ========
+unit_fast_fine      108.7  152.1     83.9
+pair80_fine         82.7   98.0      73.2
+pair20_fine         20.75  21.16     18.46
+pair_off_fine       323.2  393.4     302.5
+unit_fast_coarse    232.7  301.3     195.0
+pair80_coarse       315.1  383.1     308.3
+pair20_coarse       77.2   96.2      72.2
+pair_off_coarse     1380   1568      1429
+ratio80             3.812  3.910     4.214
+ratio20             3.719  4.547     3.911
+group_20_80_fine    0.251  0.216     0.252
+rise, fast, fine    19.8   26.9      15.3
+rise, 80 ps, fine   20.3   27.1      16.4
+rise, 80 ps, coarse 27.6   31.1      25.8
+=================== ====== ========= ========
 
-The highest energy belongs to the fast group in the fine range, the lowest to
-the offset group (80 ps group at fast_hot) in the coarse range.
+pair80 is 3% above 80 ps and the 20 ps pair is a quarter of it within 0.5%
+at tt. ``ratio80`` lies within 3.8 to 4.2 at tt and slow_cold and 0.3% above
+4.2 at fast_hot. ``ratio20`` misses at tt (3.72) and at slow_cold (4.55), and
+the group ratio at slow_cold is 0.216. The fast unit takes 109 ps at tt and
+152 ps at slow_cold against about 90 and 125 ps.
 
-Scaling error
--------------
-
-The departure from 1/I was split into three parts, each measured at the
-three corners with the present unit unless stated otherwise.
-
-Copy of the bias. The diodes MND_* and MPD_* have other lengths than MNS and
-MPS (2.7 um and 3 um against 1 um), so the exact 4:1 at the diodes reaches the
-starving devices as 3.87 to 4.35, depending on drain voltage and corner (see
-bias_gen.rst). Feeding the unit from diodes that are one finger of MNS and
-MPS, driven by ideal currents of exactly a quarter of the unit current with an
-exact 4:1 step, gives the unit alone:
-
-============ ====== ========= ========
-Figure       tt     slow_cold fast_hot
-============ ====== ========= ========
-ratio80      4.194  5.014     3.845
-ratio20      5.365  6.041     4.337
-============ ====== ========= ========
-
-The copy therefore adds 9% to ``ratio80`` at tt and slow_cold and 14% at
-fast_hot. The unit alone is still 4% to 25% off.
-
-Switch and ramp. With MNS and MPS replaced by ideal current sources that
-follow the line exactly, ``ratio80`` is 3.46 (tt), 3.60 (slow_cold) and 3.21
-(fast_hot). A stage's ramp starts when the input ramp has risen far enough for
-the switch to carry I, and that point is the switch's gate voltage at I plus
-the saturation voltage of the starving device, both of which grow with I. At
-tt, with ideal sources and no keepers, ``x`` leaves ``vdd`` when the input
-has reached 0.89 V in the fast fine case and 0.72 V in the fast coarse case. The input is itself a starved ramp, so the
-shift costs time in proportion to 1/I, and the effect lengthens the
-high-current delays.
-
-Starving device charge. With an exact copy, shortening MNS and MPS at
-constant W/L moves ``ratio80`` towards the ideal-source figures:
-
-========== ====== ========= ========
-MNS length tt     slow_cold fast_hot
-========== ====== ========= ========
-1 um       4.194  5.014     3.845
-0.5 um     3.661  4.070     3.419
-0.25 um    3.487  3.868     3.277
-0.13 um    3.536  3.886     3.301
-========== ====== ========= ========
-
-At L = 1 um each starving device has about 10 um^2 of gate. When the switch
-closes, MNS leaves the linear region and the node between switch and starving
-device charges from ``x``, and both charges depend on the overdrive at I. This
-adds 17% to 29% to the ratio and is the largest single term. It opposes the
-switch term, which is why the present unit lands above 4 at tt and fast_hot
-and far above at slow_cold, where it dominates.
+Against the two-transition unit it replaces, ``ratio80`` moves from 4.57,
+5.48 and 4.38 to 3.81, 3.91 and 4.21, and the fast unit from 111.6 to
+108.7 ps at tt. The output edge is the same for the fast and the 80 ps unit
+within 0.5 ps in the fine range (1 ps at slow_cold) and within 6 ps in the
+coarse range.
 
 Attempts
 --------
 
-Each attempt below was run at the three corners. Figures are ``ratio80`` and
-``ratio20`` at tt, slow_cold and fast_hot. Attempts 2 to 10 use the exact
-copy described above unless stated otherwise.
+Attempts 11 to 13 are on the one-transition unit and use the pair bench
+above. Attempts 11 and 12 were run with the same deck on a netlist copy of
+the unit whose sizes were parameters, at the corner's models and settings as
+``signoff sim`` writes them, and attempt 13 with ``signoff sim`` on the
+schematic. Figures are ``ratio80`` / ``ratio20`` at tt, slow_cold and
+fast_hot, fine range, with the fast unit and pair80 at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - No.
+     - Change and reason
+     - Figures
+     - Result and cause
+   * - 11
+     - First sizing: detector 2u/0.3u and 1.5u/0.3u, 1u/1u, output
+       2u/1u; cap_cmim 2.5u by 2.5u; I_f 240 uA, M 12, k 1.2 uA. Then, on
+       the same unit, a sweep of the detector (first inverter 3u to 6u
+       PMOS at 0.13u), of the capacitor (cmim 0 to 2.5u by 2.5u) and of k
+       (1.2, 1.6, 2.0 uA at I_f 320 uA, M 16, cmim 1.5u by 1.5u).
+     - First sizing tt: 4.10 / 4.05, fast unit 217 ps, pair80 182 ps.
+       Sweep of k at 320 uA: 3.83, 4.28, 4.07 / 4.08, 6.11, 4.06 (k 1.2);
+       3.95, 4.39, 4.20 / 4.15, 6.19, 4.11 (k 2.0); fast unit 108 ps,
+       pair80 73 ps.
+     - The first detector tripped near 0.3 V and was slow, and its gate
+       alone held 10 to 20 fC. A high-trip first inverter gave the fast unit
+       about a + 40 ps with a near 68 ps whatever the capacitor. The cmim
+       added 2.5 fC per 1.5u by 1.5u and did not move the tt ratio. At
+       slow_cold the 20 ps ratio was 6.1, because the switch cannot carry
+       the fast current (see Limits).
+   * - 12
+     - Fast current cut to what the switch carries at slow_cold, no cmim
+       (first inverter 4u/0.13u and 1u/0.13u), I_f 190 uA, M 12, k 1.0,
+       1.5 and 2.0 uA.
+     - k 1.0: 3.70, 3.83, 4.07 / 3.63, 4.50, 3.83; k 1.5: 3.84, 3.93,
+       4.25 / 3.72, 4.57, 3.92; k 2.0: 3.97, 4.05, 4.43 / 3.78, 4.66,
+       3.98. Fast unit 108 ps, pair80 81 to 85 ps.
+     - k moves both ratios up at every corner (about 0.3 per uA for ratio80
+       at tt and 0.35 at fast_hot), but it cannot close the spread between
+       ratio20 at slow_cold and at tt. I_f of 160 and 165 uA (first
+       inverter 3u/0.75u and 4u/1u) gave group ratios of 0.233 to 0.238 at
+       slow_cold and ratio20 of 3.39 to 3.58 at tt; a 4u switch at 263 uA
+       gave 4.34 at slow_cold and a 26 ps output edge.
+   * - 13
+     - Attempt 12 with k 1.4 uA and the 20 ps share set from the measured
+       t(I), 0.672 of I_f.
+     - 3.81, 3.91, 4.21 / 3.72, 4.55, 3.91; fast unit 108.7 ps, pair80
+       82.7 ps, pair20 20.75 ps.
+     - Present design (Results). ratio80 within 3.8 to 4.2 except 0.3% at
+       fast_hot, ratio20 out at tt and slow_cold.
+
+Mismatch
+--------
+
+.. code-block:: text
+
+   signoff sim signoff/rostime.toml pair --corner tt --samples 30 -j 2
+
+================================== ======
+Figure (30 seeds, standard dev.)   ps
+================================== ======
+unit_fast_fine                     2.09
+pair80_fine                        8.98
+pair20_fine                        3.73
+unit_fast_coarse                   11.9
+pair80_coarse                      54.5
+================================== ======
+
+The bench's replicas are kit devices and draw their own mismatch, and each
+group's single replica finger (1u/0.5u) moves every unit of its group alike.
+The pair80 figure therefore holds the replica copies of the fast and the
+80 ps group as well as the two units, and overstates the unit's own part,
+which a deck of separate units on one mismatch-free bias would isolate. That
+deck was not run. ``ratio80`` spread by 0.27 over the same seeds, because a
+replica's error is larger at the coarse current.
+
+Limits
+------
+
+The switch sets the fast current that the unit can use. Its gate is at VDD
+and its source at ``m``, so at slow_cold (1.08 V, -40 C) a 2u/0.13u switch
+carries about 240 uA with ``m`` at 0.15 V and less as ``x`` falls. Above
+about 170 uA MNS leaves saturation there, the fast unit runs below its
+current, and pair20 comes out short, so ``ratio20`` rises and the group
+ratio falls at slow_cold only. An 80 ps pair needs b/I_f = 40 ps, so the
+timed charge at such a current is about 7 to 8 fC, below 10 fC. The 1 um^2 of
+gate that mismatch asks for on the first inverter takes most of that charge,
+which leaves no room for a cap_cmim, and the node capacitance cannot be used
+to flatten the corner spread. Meeting 10 fC and the slow_cold ratio together
+needs a switch that carries about 300 uA at slow_cold, which changes the
+input load of the unit. A 4u switch alone did not close slow_cold in
+attempt 11, so the detector's slope term at slow_cold also remains.
+
+The fast unit is about a + 40 ps, where a is near 68 ps at tt: 11 ps from
+the input edge to the start of the ramp, and about 20 ps in each detector
+inverter after the trip, the output inverter driving the next switch and its
+wire. This is above the 90 ps aimed at, whatever the current and
+capacitance.
+
+Two-transition unit
+-------------------
+
+The first converter's unit had two starved transitions (NMOS on the first
+inverter, PMOS on the second), keepers MP1 and MN2 and re-arm devices MPR and
+MNR, with starving devices of 10u/1u (NMOS) and 20u/1u (PMOS) in 4 fingers
+fed from diode bias lines. On the pair bench of that time it gave
+``ratio80`` of 4.57, 5.48 and 4.38, ``ratio20`` of 5.76, 6.95 and 4.80, a fast
+unit of 111.6 ps and an 80 ps pair of 115.3 ps at tt, and 7.95 ps of pair80
+spread over 30 seeds. The departure from 1/I had three parts: the bias copy
+(+9 to 14%), the starving device's channel charge (+17 to 29% at L = 1 um)
+and a switch gated by a starved ramp (-10 to -20%). Its ten attempts are
+kept below. Figures are ``ratio80`` and ``ratio20`` at tt, slow_cold and
+fast_hot, and attempts 2 to 10 used an exact bias copy unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +268,7 @@ copy described above unless stated otherwise.
      - Figures
      - Result and cause
    * - 1
-     - Present unit and bias generator.
+     - The unit and bias generator as built.
      - 4.57, 5.48, 4.38 / 5.76, 6.95, 4.80
      - Starving charge and copy error outweigh the switch term.
    * - 2
@@ -240,49 +334,5 @@ copy described above unless stated otherwise.
        With 60 and 49 fingers ``ratio80`` rises to 4.91 at tt and pair80
        falls to 59 ps.
 
-No attempt met the 2% bar at all three corners, so the present schematic and
-the bias generator are unchanged.
-
-Mismatch
---------
-
-The mismatch run uses the kit's mismatch models (``mos_tt_mismatch``) with
-``.option seed=N`` for N = 1 to 30:
-
-.. code-block:: text
-
-   signoff sim CONFIG pair --corner tt --samples 30
-
-================================== ======
-Figure (30 seeds, standard dev.)   ps
-================================== ======
-pair80_fine                        7.95
-unit_fast_fine                     3.02
-pair20_fine                        4.41
-================================== ======
-
-These figures include the bias generator, whose own mismatch moves every
-unit of a group alike. A deck with four fast and four 80 ps chains on one bias
-generator, seeds 1 to 30, separates the local part: 2.05 ps for a fast unit
-(1.8%), 4.17 ps for an 80 ps group unit (1.9%) and 4.86 ps for one 80 ps pair.
-The budget is about 0.45 ps for an 80 ps pair, so the present unit exceeds it
-by a factor of ten. The contributions were not separated. From the kit's
-threshold mismatch, a starving device of 10 um^2 in moderate inversion is
-estimated to copy its line with about 1.5% of current spread, and the
-switches see the slow ramps through 0.26 and 0.52 um^2 of gate.
-
-Limits
-------
-
-None of the attempts removed the three terms one by one, and the
-measurements point to the following reasons. The switch term needs either a
-fast edge at the switch, which a unit of two starved transitions does not
-have, or a holder that releases against the starving current, and a holder
-only tracks the switch where the supply clears the sum of the NMOS and PMOS
-thresholds with margin. The charge term scales with the starving gate area,
-which a length of 1 um fixes at about 10 um^2 for the fast current, and the
-mismatch budget asks for a larger area still. Meeting both the 2% ratio and
-the 0.45 ps budget needs one of these constraints to change, for example a
-lower fast current with smaller node capacitance, a steered starving current
-that flows while the line is armed, or a range step made by other means than
-current.
+No attempt met the 2% bar then in force at all three corners, which led to
+the present unit.

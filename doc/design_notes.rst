@@ -37,3 +37,49 @@ Attempts on function_typ, each run with ``signoff sim signoff/rostime.toml agree
 
 1. Present design: fine range 1 failed conversion (code 90, 2.10 LSB from the line), coarse range none.
 2. One extra unit in each line of every stage, a fast unit at the end of the slow line and a 20 ps group unit at the end of the fast line. The lines keep equal lengths, and each stage gains a negative weight of one 20 ps pair, close to the excess. The fine range then converts with no failure (codes 0, 15, 40, 66, 91, 117, 142, 165), but the coarse range fails twice (2.09 and -2.84 LSB from the line), because the 20 ps pair and the excess do not scale alike with the range. The change was not kept. It would also have added about 0.85 ns to the fine conversion time at tt.
+
+Fixture bias of the pair bench
+------------------------------
+
+The pair bench holds each replica's drain at 0.7·VDD with a high-gain amplifier driving ``vbn``. With a linear VCVS the operating point settled with ``vbn`` near -8000 V, and once that was bounded the loop rang at the time step, because the replica's drain, fed by an ideal current, was its only pole and had about 1 fF. Every ``m`` node of the units followed ``vbn`` and swung by more than a volt, and the first figures were meaningless. The amplifier is now a tanh bounded to the rails with a gain of 1000, and 10 pF on each replica drain makes it the loop's dominant pole. The operating point is unique and the transient is quiet.
+
+Parallel mismatch runs
+----------------------
+
+``signoff sim`` runs the samples of ``--samples 30`` on every core it is given. On a shared machine it must be limited with ``-j 2``.
+
+Word tests in control blocks
+----------------------------
+
+The first bias_loop deck chose the range with ``if $range eq coarse``. ngspice evaluates the condition as an expression of vectors, finds no vector named ``coarse``, and takes the test as false with only a warning, so both halves of the run were made in the fine range. The deck now loops over numbers (``foreach step 0 1``) and tests ``$step > 0``.
+
+
+Re-arm ripples down the lines
+-----------------------------
+
+A unit whose input is still high when ``rearm_b`` falls cannot precharge its timed node, because its 1u/0.13u re-arm PMOS loses to the starving current (about 190 uA in the fast group). The node rises only once the unit before it has reset, so re-arm runs down each line, one unit after another, at about 0.3 ns a unit at slow_cold, where the detector's weak second PMOS (0.5u) returns the output low. The first model bench re-armed for 3 ns between its two decisions, and at slow_cold the fast line of stage 1 was still high when ``rearm_b`` rose again, so the second decision never reached the next stage. The model and msb benches now re-arm for 10 ns, as the host does. The longest line (D0, ten units) re-arms within about 3.5 ns at slow_cold, inside the 10 ns that the host holds ``rearm``. Each re-arm is a second wave of edges through every line, which costs as much simulation time as a conversion.
+
+Figures of the command benches
+------------------------------
+
+The model bench's decks print ``meas`` results as ``name = value`` lines, and the same measure names repeat in both ranges, so reading every such line of the log found ``sa1`` twice with different values and stopped the bench. The decks now echo their figures behind the word ``figure``, and only those lines are read.
+
+Time step accuracy
+------------------
+
+Stage 1's weight in the fine range (a 16-unit line of the first layout of the groups, scratch run at tt) was 1845.7 ps with gear at reltol 1e-4, 1852.6 ps with gear at 1e-5 and 1853.3 ps with the trapezoidal rule at 1e-5. The sign-off setting is therefore about 7 ps light on the longest stage. The trapezoidal rule at 1e-4 ran 30% faster, but on the model bench it gave stage 1 weights 13 ps apart between its two decisions, where gear gives 0.5 ps, so every bench stays on gear at 1e-4.
+
+D1 to D4 in a 160 ps group
+--------------------------
+
+The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and a stage adds 291 and 458 ps (swap_mux.rst). With the 42 fast units of the 80 ps plan, STOP to DONE at slow_cold would be about 0.4 + 6.4 + 3.2 + 0.7 = 10.7 ns, over the 10 ns limit. D1 to D4 therefore use a 160 ps group at I_f/5 (8, 4, 2 and 1 pairs), and the STOP path holds 29 fast units. D5 keeps one 80 ps pair, and D6 and D7 the 20 ps group. The offset group cannot stay at I_f/9, because the 4:1 step needs every group's finger count to divide by four and the fast group has 60 fingers, so D0 is ten pairs at I_f/7.5 (130 LSB with an ideal t(I)).
+
+Stage 1 light in the coarse range
+---------------------------------
+
+The model bench at tt gives stage 1 (eight 160 ps pairs) 3998 ps in the coarse range, 88 ps less than eight times the 160 ps pair weighed inside a line (510.8 ps), while stages 2 to 7 lie within 19 ps of their pairs. At fast_hot the shortfall is 96 ps. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
+
+Fine LSB of 17.3 ps
+-------------------
+
+The bias generator's finger current (0.263 uA, so about 197 uA in a fast unit) is a little above the 190 uA for which the unit was sized, and the 160 ps group's pair weighs 138 ps at tt, so the fine LSB is 17.3 ps at tt, 21.1 ps at slow_cold and 15.1 ps at fast_hot. A master of 44 fingers in place of 38 (MN0) would lower every current by 14% and bring the tt LSB to about 20 ps. It was not made, because every transistor bench would have to run again.

@@ -57,3 +57,43 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - serious
      - The sequence bench fits a line through this corner's first seven codes and converts near its full scale, aiming 6 LSB lower on each of up to four tries until the code is at most 254. Below full scale STOP-to-DONE only grows, so a lower try errs safe. A conversion that still saturates leaves tconv_ns unmeasured, which fails the row.
      - Sequence bench, rows tconv_fine and the project's own tconv_full_scale_code (the timed code lies from 230 to 254).
+   * - M1
+     - The first converter's coarse-to-fine ratio was 4.42, 5.23 and 4.32 at tt, slow_cold and fast_hot. The two-transition unit departed from 1/I through its bias copy, its starving devices' channel charge and a switch gated by a starved ramp.
+     - serious
+     - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
+     - Model bench, row fsr_ratio: 3.674, 3.723 and 4.095 at tt, slow_cold and fast_hot. The corner spread (11%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit.
+   * - M3
+     - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
+     - serious
+     - No equalizers. Every edge into a unit, an arbiter or a multiplexer has the detector's shape, and the multiplexer's outputs copy it.
+     - Model bench, each stage's excess over its own pairs for each decision and range. In the fine range at tt the excess of stages 2 to 7 is 0.3 to 4 ps and of stage 1 about -11 ps. In the coarse range stage 1 is 88 ps light (design_notes.rst).
+   * - M4
+     - The fine LSB was 28.7 ps.
+     - moderate
+     - I_f set from the pair weights, and the 20 ps group's current from the unit's measured t(I).
+     - Model bench: 17.3 ps at tt, 21.1 ps at slow_cold and 15.1 ps at fast_hot. The tt figure is 14% short of 20 ps (design_notes.rst).
+   * - M5
+     - At slow_cold the hold chains were shorter than the arbiter's resolution, and STOP to DONE could not be timed.
+     - serious
+     - Hold chains of eight stdcell inverters (239, 382 and 168 ps), and D1 to D4 in a 160 ps group, so the STOP path holds 29 fast units in place of 42.
+     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner (rows tconv_fine and tconv_full_scale_code).
+   * - M6
+     - The whole check took 266 core-minutes.
+     - serious
+     - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, and the full-scale conversion is aimed 2 LSB below the fitted full scale.
+     - Run-time page (runtime.rst).
+   * - S2
+     - The check would not fit two cores in 120 minutes once the trim search, the model's block benches, four faults and the drawn block were added.
+     - serious
+     - As M6. The weights bench is gone, and the model bench prints fsr_ratio.
+     - Run-time page (runtime.rst). Not met yet: the whole-converter benches and the 30 mismatch samples still cost more than the budget (pending row ci_time).
+   * - S3
+     - One restoring inverter did not give one edge shape, so each stage gained about 5 ps.
+     - serious
+     - A detector of three inverters. The output edge is 19.8 and 20.3 ps (20 to 80%) for a fast and an 80 ps unit at tt, and the multiplexer's 21.5 ps.
+     - Pair bench (delay_unit.rst), stage bench (swap_mux.rst), model bench excesses.
+   * - S4
+     - A diode replica could not hold the unit's drain voltage, and a loop that drives vbn had no stability bench.
+     - moderate
+     - One replica loop a group. A common-gate device holds the replica's drain at 0.7 VDD from a resistor divider, and the line's MIM capacitor is the dominant pole.
+     - bias_loop bench, row bias_loop_stability: at least 85 degrees in both ranges at tt, slow_cold and fast_hot.

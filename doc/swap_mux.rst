@@ -1,5 +1,8 @@
+Swap multiplexer and swap stage
+===============================
+
 Swap multiplexer
-================
+----------------
 
 The swap multiplexer ``swap_mux`` (``xschem/swap_mux.sch``) puts the leading edge of a
 stage on its ``lead`` output and the lagging edge on ``lag``, as chosen by the arbiter
@@ -8,8 +11,8 @@ grants::
    lead = ga·a + gb·b
    lag  = ga·b + gb·a
 
-Both outputs are low while neither grant is asserted. The grants settle before the data
-edges arrive, and only the rising data edge is timed.
+Both outputs are low while neither grant is asserted. The grant should be settled before the
+data edges arrive, and only the rising data edge is timed.
 
 Each output is a NAND of two NAND2 gates. The first-level gates are
 ``lead_ga = nand(ga, a)``, ``lead_gb = nand(gb, b)``, ``lag_ga = nand(ga, b)`` and
@@ -17,18 +20,24 @@ Each output is a NAND of two NAND2 gates. The first-level gates are
 ``lag = nand(lag_ga, lag_gb)``. The four first-level gates are identical, with the data
 transistor on top of the NMOS stack and the select transistor at ground, so the stack node
 is already discharged when the data edge arrives. In the output gates the two NMOS stacks
-are drawn twice in mirrored order, so both inputs sit at the same stack position. The
-four data delays (a to ``lead`` with ``ga``, b to ``lead`` with ``gb``, a to ``lag`` with
-``gb``, b to ``lag`` with ``ga``) therefore pass through exactly the same devices in the same
-positions, and each data and select pin sees the same load.
+are drawn twice in mirrored order, so both inputs sit at the same stack position. The four
+data delays therefore pass through the same devices in the same positions, and each data
+and select pin sees the same load.
 
-A NAND-NAND form was chosen over an AOI22 and inverter. In an AOI22 the idle data input
-sits in series in the pull-up of the timed gate, and it is low for the leading edge but
-already high for the lagging edge, which makes the two delays differ. In the NAND-NAND form
-the idle input only acts on a static node of the idle gate.
+Each output gate rises through one PMOS of 2.8/0.13 µm into the switch gate of the first
+delay unit of a line (NMOS 2/0.13 µm) and 2 fF of wire. Its 20-80 % rise time matches that
+of a delay unit's output inverter (PMOS 2/0.13 µm, NMOS 1/0.13 µm) into the same load
+within 0.4 ps at tt and fast_hot and 1.6 ps at slow_cold, so the first unit of each line
+sees the same edge as every other unit.
+
+The idle first-level gate of each output is disturbed when its data input rises, and the
+disturbance reaches the output through the output PMOS of that input. The leading output
+sees it after its own edge and the lagging output before, so the lead-to-lag difference
+would depend on the interval. The data NMOS is therefore narrow (3 µm, L 0.3 µm for its
+threshold matching) and the select PMOS wide (4 µm), which holds the idle node.
 
 Ports
------
+~~~~~
 
 =====  =========  ==============================================
 Port   Direction  Function
@@ -44,100 +53,119 @@ vss    inout      ground
 =====  =========  ==============================================
 
 Sizes
------
+~~~~~
 
 ============================  =========  ==  ======================================================
 Devices                       W/L (µm)   ng  Reason
 ============================  =========  ==  ======================================================
-M1nd..M4nd (data, top)        8/0.13     2   1.04 µm² gate for threshold mismatch
-M1ns..M4ns (select, bottom)   16/0.13    2   mismatch contribution becomes negligible
-M1pd..M4pd (data pull-up)     0.5/0.13   1   small, so the idle pull-up does not depend on the idle data
-M1ps..M4ps (select pull-up)   1/0.13     1   re-arm and idle pull-up
-M5p1a..d, M5p2a..d (and M6)   3/0.2      2   timed rise, four separate units per input
+M1nd..M4nd (data, top)        3/0.3      2   0.9 µm² gate for threshold mismatch, little gate-drain coupling
+M1ns..M4ns (select, bottom)   6/0.13     2   twice the data width
+M1pd..M4pd (data pull-up)     0.3/0.13   1   small, so the select PMOS sets the idle node
+M1ps..M4ps (select pull-up)   4/0.13     1   holds the idle node against the data edge
+M5p1, M5p2 (and M6)           2.8/0.13   1   timed rise, the edge of a unit output inverter
 M5n1..n4 (and M6)             0.4/0.13   1   untimed fall, mirrored stacks
 ============================  =========  ==  ======================================================
 
-The cell has 40 transistors and 23.3 µm² of gate area.
+The cell has 28 transistors. The four parallel timed PMOS of each output input are now
+one device each.
 
-The NMOS current of this kit barely depends on L (a 2 nm longer channel changes it by
-0.3 % at every length from 0.13 µm to 0.5 µm), so the NMOS devices use the minimum length.
-The PMOS current changes by 2.2 % for 2 nm at L = 0.13 µm, because of the threshold
-roll-off, and by 0.9 % at L = 0.2 µm. The kit draws one length deviation (2 nm sigma) for
-each instance whatever its width, and a separate draw for each instance. The timed pull-up
-is therefore drawn as four separate units of 3 µm for each input, which averages four draws,
-and m is never used for them.
+Hold pair and swap stage
+------------------------
+
+``swap_stage a b ga gb lead lag vdd vss`` (``spice/swap_stage.sp``) contains the arbiter,
+two hold chains and the swap multiplexer, with 5 fF of wire on each grant. The arbiter and
+the hold chains take the stage inputs ``a`` and ``b`` directly, each driven by the output
+inverter of a delay unit. A hold chain is six ``sg13g2_inv_1``, one ``sg13g2_inv_2`` and one
+``sg13g2_inv_4``, whose sharp edge drives the multiplexer's data input.
+
+The hold delays the leading edge until the grant has reached the multiplexer, so for any
+interval of at least 5 ps at tt (0.25 LSB) and 10 ps at slow_cold (0.5 LSB) the lead-to-lag
+output difference follows the input difference. A smaller residual is lost, because the
+multiplexer waits for the grant and both edges leave together. An even number of kit
+inverters gives steps of about 55 ps at tt. Six cells would give about 185 ps at tt (an
+estimate from the eight-cell chain, not simulated), below the 215 ps that a 5 ps residual
+needs, so eight is the shortest chain.
+
+``final_stage a b ga gb vdd vss`` is arbiter 8 with the same wire and the same input load as
+a swap stage (one ``sg13g2_inv_1`` on each input).
 
 Measured figures
 ----------------
 
-The bench ``benches/swap_mux_char.sp`` drives the data and select pins through an
-``sg13g2_inv_2`` and ``sg13g2_inv_8`` pair from PWL sources and loads each output with an
-``sg13g2_inv_2`` and 5 fF, as the input of a delay unit. Delays run from the data pin to the
-output at vdd/2. The lagging edge follows the leading edge by 400 ps, and by 20 ps in the "near"
-rows.
+The bench ``benches/stage_char.sp`` drives one swap_stage per case from PWL sources through
+an ``sg13g2_inv_1`` and a unit output inverter (PMOS 2/0.13 µm, NMOS 1/0.13 µm). Each output
+is loaded by a unit switch gate (NMOS 2/0.13 µm) and 2 fF. The inputs are 1, 5, 10 and
+50 ps apart, in both orders. Residual lost is the input difference minus the output
+difference, both at vdd/2. Latency runs from the lagging input to the lagging output. The
+multiplexer's lead-to-lag difference is taken from its own data pins to its outputs in the
+50 ps case. The reference edge is a unit output inverter into the same load.
 
-=================================  ======  =========  ========
-Figure                             tt      slow_cold  fast_hot
-=================================  ======  =========  ========
-a to lead, ga (ps)                 44.41   65.65      33.57
-b to lead, gb (ps)                 44.41   65.65      33.57
-a to lag, gb (ps)                  44.39   65.59      33.47
-b to lag, ga (ps)                  44.39   65.59      33.47
-lead minus lag, 400 ps apart (ps)  0.018   0.052      0.107
-lead minus lag, 20 ps apart (ps)   0.006   0.019      0.004
-data slew at the pin, 10-90 (ps)   41.6    55.4       33.8
-output slew, 10-90 (ps)            31.7    37.1       26.9
-output fall after re-arm (ps)      433     607        349
-data pin charge / vdd (fF)         23.1    22.4       23.6
-select pin charge / vdd (fF)       50.7    47.5       54.0
-energy per cycle (fJ)              228     176        296
-=================================  ======  =========  ========
+Command: ``signoff sim signoff/rostime.toml stage_char --corner C`` for each corner C, and
+``--corner tt --samples 30`` for mismatch. Both orders gave the same figures at every corner.
 
-The energy covers one cycle of one cell (grant, both data edges and re-arm) and includes
-charging the two output loads.
+==========================================  ======  =========  ========
+Figure                                      tt      slow_cold  fast_hot
+==========================================  ======  =========  ========
+residual lost, 1 ps apart (ps)              0.95    0.99       0.75
+residual lost, 5 ps apart (ps)              −0.10   4.48       −0.01
+residual lost, 10 ps apart (ps)             −0.21   0.36       −0.16
+residual lost, 50 ps apart (ps)             1.10    1.31       0.73
+latency, 1 ps apart (ps)                    310.9   616.5      215.7
+latency, 10 ps apart (ps)                   291.0   458.1      208.4
+latency, 50 ps apart (ps)                   288.2   453.4      206.7
+hold chain delay (ps)                       238.9   382.2      168.2
+multiplexer delay, data to lead (ps)        50.4    72.5       39.2
+multiplexer lead minus lag, 50 ps (ps)      0.66    0.88       0.71
+output rise, 20-80 (ps)                     21.5    28.7       17.1
+unit output inverter rise, 20-80 (ps)       21.6    30.2       16.8
+==========================================  ======  =========  ========
 
-Mismatch, 30 seeds at tt, standard deviation of lead minus lag:
+With mismatch over 30 seeds at tt (drivers and loads of the bench included):
 
-=============================  =================  ====================
-Case                           swap_mux only      with the bench cells
-=============================  =================  ====================
-ga, 400 ps apart               0.385 ps           0.337 ps
-gb, 400 ps apart               0.312 ps           0.482 ps
-ga, 20 ps apart                0.369 ps           0.502 ps
-gb, 20 ps apart                0.332 ps           0.440 ps
-=============================  =================  ====================
+==============================================  =====  =====
+Figure                                          mean   sigma
+==============================================  =====  =====
+multiplexer lead minus lag, a leads (ps)        0.63   1.09
+multiplexer lead minus lag, b leads (ps)        0.66   0.95
+hold chain delay (ps)                           239.5  2.67
+residual lost, 10 ps apart, a leads (ps)        −0.13  4.35
+residual lost, 50 ps apart, a leads (ps)        1.72   3.02
+==============================================  =====  =====
 
-The cell alone stays below the 0.5 ps budget. The right-hand column also has mismatch in
-the ``sg13g2_inv_8`` drivers and the ``sg13g2_inv_2`` loads, which in the converter belong to
-the hold chain and the delay unit. Their share was 0.37 ps to 0.43 ps with the cell itself
-free of mismatch, so the last hold-chain stage and the delay-unit input need mismatch-sized
-devices too.
+The multiplexer alone, with its grant settled 300 ps ahead and its data pins driven by an
+``sg13g2_inv_1`` and ``sg13g2_inv_4``, gave a lead-to-lag difference of 0.02 to 0.09 ps for
+data 10, 20, 50 and 400 ps apart at tt (plain ngspice, not a listed bench).
 
-Mismatch was switched on with the kit section ``.lib cornerMOSlv.lib mos_tt_mismatch`` in
-place of ``mos_tt``. That section includes ``sg13g2_moslv_mismatch.lib`` (the sigmas) and
-``sg13g2_moslv_mod_mismatch.lib``, in which every ``sg13_lv_nmos`` and ``sg13_lv_pmos``
-instance draws ``agauss`` deviations of w, l, delvto and factuo while its parameter
-``mm_ok`` is 1, the default. The seed was set with ``.option seed=N`` for N = 1 to 30. For
-the "swap_mux only" column the stdcell netlist was included with ``mm_ok=0`` added to every
-transistor.
+Open figures
+~~~~~~~~~~~~
 
-The figures were produced by ``benches/swap_mux_char.sp`` in plain ngspice 45, wrapped with
-the corner's model section, ``.temp``, ``.param vdd``, ``.option method=gear reltol=1e-4``,
-the stdcell netlist and ``build/xschem/swap_mux.spice``. Once the bench is listed,
-``signoff sim signoff/rostime.toml swap_mux_char --corner tt`` runs the same deck, and it
-printed the same tt figures.
+- Latency. Seven stages at 291 ps (tt) and 458 ps (slow_cold) exceed the 250 ps and 350 ps
+  a stage has in the conversion time, by about 0.3 ns and 0.75 ns in all. The arbiter's
+  resolution sets it (see the arbiter page).
+- Multiplexer lead-to-lag in the stage. The grant of the 50 ps case reaches vdd/2 only
+  about 70 ps before the held leading edge at tt and is still rising, so the leading edge
+  passes a select transistor that is not fully on. With four more inverters in each hold
+  chain the difference fell to 0.0005 ps, at 395 ps of latency. The 0.5 ps budget is
+  missed by 0.2 to 0.4 ps.
+- Mismatch. The hold chains differ by about 3.8 ps (sigma) from each other, which shifts
+  every residual by that much in opposite directions for the two decisions. The
+  multiplexer's lead-to-lag sigma of about 1 ps includes the grant settling and the
+  bench's own drivers.
 
 Design problems met
 -------------------
 
-The first versions used one PMOS of 6 µm to 8 µm, with L of 0.13 µm to 0.18 µm, for each
-input of the output gate. Their lead minus lag standard deviation was 0.8 ps to 0.9 ps over
-10 seeds. Perturbing one device at a time showed that the length draw of that PMOS
-dominated (0.51 ps for one sigma at L = 0.13 µm), because of the threshold roll-off. The fix
-was L = 0.2 µm and four separate units, which brought the cell to 0.31 ps to 0.39 ps.
+With output PMOS of 2 µm and the earlier first-level sizes (data NMOS 8/0.13 µm, select
+PMOS 1 µm), the lead-to-lag difference was +0.44 ps for data 20 ps apart and −0.51 ps for
+50 ps apart, against 0.04 ps at 400 ps. The old multiplexer in the same test gave +0.47
+and −0.42 ps. Tying the idle first-level inputs of the output gates to vdd removed it
+(below 0.025 ps), which located the coupling. A stack-node precharge PMOS did not help,
+and the select transistor on top gave −0.3 ps at 400 ps and 10 ps more delay. The data
+NMOS of 3/0.3 µm and the select PMOS of 4 µm brought it to 0.09 ps or less.
 
-With data and select pull-ups of 2 µm each, lead minus lag was 0.28 ps at tt. The lag edge
-arrives while the other data input is already high, so the idle first-level gate of ``lag``
-is held by one PMOS while the idle gate of ``lead`` is held by two. The data pull-up was
-reduced to 0.5 µm, so the select pull-up sets the idle node, and the difference fell below
-0.11 ps at all corners.
+With the arbiter's request NMOS on top of its stack, the stage lost 4 ps of a 50 ps
+residual (see the arbiter page).
+
+A hold chain of thirteen ``sg13g2_inv_1``, one ``sg13g2_inv_2`` and one ``sg13g2_inv_4``
+(15 cells, inverting) gave 393 ps at tt. The kit inverter takes about 28 ps a stage in the
+chain, so eight cells are used.

@@ -2,50 +2,56 @@
 
 .subckt sa_tdc start stop rearm coarse iref code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss
 
-* re-arm drivers, about 100 unit gates on each net
-xrbuf rearm_int rearm vdd vss sg13g2_buf_8
+* re-arm: the latches and every unit's precharge device
 xrinv rearm_b rearm vdd vss sg13g2_inv_8
-crw1 rearm_int vss 20f
-crw2 rearm_b vss 20f
+crw rearm_b vss 40f
 
 * edge latches, cleared while rearm is high
 xtie hi vdd vss sg13g2_tiehi
 xlstart start_q start_qn start hi rearm_b vdd vss sg13g2_dfrbp_1
 xlstop stop_q stop_qn stop hi rearm_b vdd vss sg13g2_dfrbp_1
 
-xbias iref coarse vbn_fast vbp_fast vbn_off vbp_off vbn_80 vbp_80 vbn_20 vbp_20 vdd vss bias_gen
+xbias iref coarse vbn_fast vbn_off vbn_160 vbn_80 vbn_20 vbk vdd vss bias_gen
+
+* bias line wires
+cwf vbn_fast vss 50f
+cwo vbn_off vss 20f
+cw16 vbn_160 vss 50f
+cw8 vbn_80 vss 10f
+cw2 vbn_20 vss 10f
+cwk vbk vss 60f
 
 * D0: START on the offset line, STOP on the fast line
-xd0s start_q a1 vbn_off vbp_off rearm_int rearm_b vdd vss line8
-xd0f stop_q b1 vbn_fast vbp_fast rearm_int rearm_b vdd vss line8
+xd0s start_q a1 vbn_off vbk rearm_b vdd vss line13
+xd0f stop_q b1 vbn_fast vbk rearm_b vdd vss line13
 
-xs1 a1 b1 ga1 gb1 lead1 lag1 vbn_fast vbp_fast rearm_int rearm_b vdd vss swap_stage
-xd1s lead1 a2 vbn_80 vbp_80 rearm_int rearm_b vdd vss line16
-xd1f lag1 b2 vbn_fast vbp_fast rearm_int rearm_b vdd vss line16
+xs1 a1 b1 ga1 gb1 lead1 lag1 vdd vss swap_stage
+xd1s lead1 a2 vbn_160 vbk rearm_b vdd vss line8
+xd1f lag1 b2 vbn_fast vbk rearm_b vdd vss line8
 
-xs2 a2 b2 ga2 gb2 lead2 lag2 vbn_fast vbp_fast rearm_int rearm_b vdd vss swap_stage
-xd2s lead2 a3 vbn_80 vbp_80 rearm_int rearm_b vdd vss line8
-xd2f lag2 b3 vbn_fast vbp_fast rearm_int rearm_b vdd vss line8
+xs2 a2 b2 ga2 gb2 lead2 lag2 vdd vss swap_stage
+xd2s lead2 a3 vbn_160 vbk rearm_b vdd vss line4
+xd2f lag2 b3 vbn_fast vbk rearm_b vdd vss line4
 
-xs3 a3 b3 ga3 gb3 lead3 lag3 vbn_fast vbp_fast rearm_int rearm_b vdd vss swap_stage
-xd3s lead3 a4 vbn_80 vbp_80 rearm_int rearm_b vdd vss line4
-xd3f lag3 b4 vbn_fast vbp_fast rearm_int rearm_b vdd vss line4
+xs3 a3 b3 ga3 gb3 lead3 lag3 vdd vss swap_stage
+xd3s lead3 a4 vbn_160 vbk rearm_b vdd vss line2
+xd3f lag3 b4 vbn_fast vbk rearm_b vdd vss line2
 
-xs4 a4 b4 ga4 gb4 lead4 lag4 vbn_fast vbp_fast rearm_int rearm_b vdd vss swap_stage
-xd4s lead4 a5 vbn_80 vbp_80 rearm_int rearm_b vdd vss line2
-xd4f lag4 b5 vbn_fast vbp_fast rearm_int rearm_b vdd vss line2
+xs4 a4 b4 ga4 gb4 lead4 lag4 vdd vss swap_stage
+xd4s lead4 a5 vbn_160 vbk rearm_b vdd vss line1
+xd4f lag4 b5 vbn_fast vbk rearm_b vdd vss line1
 
-xs5 a5 b5 ga5 gb5 lead5 lag5 vbn_fast vbp_fast rearm_int rearm_b vdd vss swap_stage
-xd5s lead5 a6 vbn_80 vbp_80 rearm_int rearm_b vdd vss line1
-xd5f lag5 b6 vbn_fast vbp_fast rearm_int rearm_b vdd vss line1
+xs5 a5 b5 ga5 gb5 lead5 lag5 vdd vss swap_stage
+xd5s lead5 a6 vbn_80 vbk rearm_b vdd vss line1
+xd5f lag5 b6 vbn_fast vbk rearm_b vdd vss line1
 
-xs6 a6 b6 ga6 gb6 lead6 lag6 vbn_fast vbp_fast rearm_int rearm_b vdd vss swap_stage
-xd6s lead6 a7 vbn_20 vbp_20 rearm_int rearm_b vdd vss line2
-xd6f lag6 b7 vbn_fast vbp_fast rearm_int rearm_b vdd vss line2
+xs6 a6 b6 ga6 gb6 lead6 lag6 vdd vss swap_stage
+xd6s lead6 a7 vbn_20 vbk rearm_b vdd vss line2
+xd6f lag6 b7 vbn_fast vbk rearm_b vdd vss line2
 
-xs7 a7 b7 ga7 gb7 a8 b8 vbn_fast vbp_fast vbn_20 vbp_20 rearm_int rearm_b vdd vss lsb_stage
+xs7 a7 b7 ga7 gb7 a8 b8 vbn_fast vbn_20 vbk rearm_b vdd vss lsb_stage
 
-xs8 a8 b8 ga8 gb8 vbn_fast vbp_fast rearm_int rearm_b vdd vss final_stage
+xs8 a8 b8 ga8 gb8 vdd vss final_stage
 
 * grant wires to the decoder
 cg1 ga1 vss 10f

@@ -23,15 +23,15 @@ C {lab_pin.sym} -20 140 0 0 {name=l12 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 20 170 0 1 {name=l13 sig_type=std_logic lab=latch_a}
 C {lab_pin.sym} 20 140 0 1 {name=l14 sig_type=std_logic lab=vdd}
 T {strong, lifts the metastable point} 70 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M1nr l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=M1nf l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 20 250 0 1 {name=l15 sig_type=std_logic lab=latch_a}
-C {lab_pin.sym} -20 280 0 0 {name=l16 sig_type=std_logic lab=a}
+C {lab_pin.sym} -20 280 0 0 {name=l16 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 20 310 0 1 {name=l17 sig_type=std_logic lab=latch_a_stack}
 C {lab_pin.sym} 20 280 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {request on top, feedback device at ground} 70 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M1nf l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+T {feedback on top, so the request pin sees no latch swing} 70 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=M1nr l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 20 390 0 1 {name=l19 sig_type=std_logic lab=latch_a_stack}
-C {lab_pin.sym} -20 420 0 0 {name=l20 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} -20 420 0 0 {name=l20 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 450 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 420 0 1 {name=l22 sig_type=std_logic lab=vss}
 T {L 0.18u for lower vth at slow_cold} 70 400 0 0 0.2 0.2 {}
@@ -79,14 +79,14 @@ C {lab_pin.sym} 620 110 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 140 0 0 {name=l52 sig_type=std_logic lab=latch_a}
 C {lab_pin.sym} 620 170 0 1 {name=l53 sig_type=std_logic lab=latch_b}
 C {lab_pin.sym} 620 140 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M2nr l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=M2nf l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 620 250 0 1 {name=l55 sig_type=std_logic lab=latch_b}
-C {lab_pin.sym} 580 280 0 0 {name=l56 sig_type=std_logic lab=b}
+C {lab_pin.sym} 580 280 0 0 {name=l56 sig_type=std_logic lab=latch_a}
 C {lab_pin.sym} 620 310 0 1 {name=l57 sig_type=std_logic lab=latch_b_stack}
 C {lab_pin.sym} 620 280 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M2nf l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=M2nr l=0.18u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 C {lab_pin.sym} 620 390 0 1 {name=l59 sig_type=std_logic lab=latch_b_stack}
-C {lab_pin.sym} 580 420 0 0 {name=l60 sig_type=std_logic lab=latch_a}
+C {lab_pin.sym} 580 420 0 0 {name=l60 sig_type=std_logic lab=b}
 C {lab_pin.sym} 620 450 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 420 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 560 0 0 {name=M2fp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd" as=0.34p ad=0.34p ps=2.68u pd=2.68u}

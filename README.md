@@ -2,14 +2,15 @@
 
 rostime is an 8-bit successive-approximation time-to-digital converter for IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 85 C). It is hard IP for a microcontroller's timer-capture peripheral, where it interpolates between counter ticks. It turns the interval from a rising START edge to a later rising STOP edge into an 8-bit code and a DONE flag, with a 20 ps LSB in the fine range and an 80 ps LSB in the coarse range.
 
-The converter is a feedforward SA-TDC with one set of binary-weighted delay lines (Szyduczyński, SA-TDC thesis summary, Hypothesis I). Both edges run down one chain of stages. In each stage an arbiter decides which edge leads, and a swap multiplexer puts that edge on the slow line and the other on the fast line. Every weight is the difference between a slow and a fast line of identical current-starved units, so fixed gate delays cancel, and the range is selected by a 4:1 step of every starving current.
+The converter is a feedforward SA-TDC with one set of binary-weighted delay lines (Szyduczyński, SA-TDC thesis summary, Hypothesis I). Both edges run down one chain of stages. In each stage an arbiter decides which edge leads, and a swap multiplexer puts that edge on the slow line and the other on the fast line. Every weight is the difference between a slow and a fast line of identical current-starved units, so fixed gate delays cancel, and the range is selected by a 4:1 step of every starving current. Each unit has one starved transition and a three-inverter detector, so every edge between units has one shape, and each group's starving gate is set by a replica loop.
 
 ```
-START -> edge latch -> D0 slow (offset group) --> a1 -> equalizers -> arbiter 1 -> grants
-STOP  -> edge latch -> D0 fast (fast group) ----> b1 -> equalizers -> hold chains -> swap mux -> D1 slow -> a2
-                                                                                               `-> D1 fast -> b2
-         ... swap stages 2 to 7 (stage 7 with its D7 pair is lsb_stage) ...   a8, b8 -> equalizers -> arbiter 8
-iref, coarse -> bias_gen -> vbn, vbp of the fast, offset, 80 ps and 20 ps groups
+START -> edge latch -> D0 slow (offset group, 10 units) --> a1 -> arbiter 1 -> grants
+STOP  -> edge latch -> D0 fast (fast group, 10 units) ----> b1 -> hold chains -> swap mux -> D1 slow -> a2
+                                                                                          `-> D1 fast -> b2
+         ... swap stages 2 to 7 (D1 to D4: 160 ps group, D5: 80 ps, D6 and D7: 20 ps; stage 7 is lsb_stage)
+                                                                               a8, b8 -> arbiter 8
+iref, coarse -> bias_gen (one replica loop a group) -> vbn of the fast, offset, 160, 80 and 20 ps groups, keeper bias vbk
 grants, latch outputs -> tdc_decoder -> code[7:0], done
 ```
 
@@ -72,9 +73,9 @@ make check
 | `xschem/` | leaf cells: delay_unit, bias_gen, swap_mux, arbiter |
 | `spice/` | upper levels: delay lines, swap_stage, lsb_stage, sa_tdc |
 | `rtl/` | tdc_decoder, the output decoder |
-| `scripts/` | decoder synthesis and its netlist writer |
-| `benches/` | ngspice benches and their post scripts |
-| `rostime/` | measurement code: raw files, edges, conversions, statistics |
+| `scripts/` | decoder synthesis and its netlist writer, the generator of the bias_gen schematic |
+| `benches/` | ngspice benches, their command and post scripts, and `crossings.toml` for the corners beyond sign-off's three |
+| `rostime/` | measurement code: raw files, edges, conversions, stage weights, statistics, ngspice runs of the command benches |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | reference pages for each block, the design review and design notes |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
