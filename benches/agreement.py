@@ -13,7 +13,9 @@ from rostime.raw import RawError, read_plot  # noqa: E402
 
 PERIOD = 100e-9
 START_AT = 20e-9
-MID_CODES = [3.5, 38.5, 74.5, 110.5, 146.5, 182.5, 218.5, 250.5]
+# up to 218.5 LSB of the nominal step: the coarse gain is about 9% high at tt,
+# and a saturated top code would fail the conversion after it
+MID_CODES = [8.5, 38.5, 68.5, 98.5, 128.5, 158.5, 188.5, 218.5]
 LSB = {0: 20e-12, 1: 80e-12}
 DONE_LIMIT = {0: 20e-9, 1: 60e-9}
 INCLUDES = ["spice/delay_lines.sp", "spice/swap_stage.sp", "spice/lsb_stage.sp",

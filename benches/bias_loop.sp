@@ -10,8 +10,8 @@ xdrive2 coarse range_b vdd_aux 0 sg13g2_inv_1
 xbias iref coarse vbn_fast vbn_off vbn_160 vbn_80 vbn_20 vbk vdd 0 bias_gen
 
 * starving gates of each line, 12 fingers a unit, and wire
-xload_fast 0 vbn_fast 0 0 sg13_lv_nmos w=384u l=0.5u ng=384
-xload_off 0 vbn_off 0 0 sg13_lv_nmos w=156u l=0.5u ng=156
+xload_fast 0 vbn_fast 0 0 sg13_lv_nmos w=348u l=0.5u ng=348
+xload_off 0 vbn_off 0 0 sg13_lv_nmos w=120u l=0.5u ng=120
 xload_160 0 vbn_160 0 0 sg13_lv_nmos w=180u l=0.5u ng=180
 xload_80 0 vbn_80 0 0 sg13_lv_nmos w=12u l=0.5u ng=12
 xload_20 0 vbn_20 0 0 sg13_lv_nmos w=36u l=0.5u ng=36
@@ -20,7 +20,7 @@ cwire_off vbn_off 0 50f
 cwire_160 vbn_160 0 50f
 cwire_80 vbn_80 0 50f
 cwire_20 vbn_20 0 50f
-xload_keep vdd_aux vbk vdd_aux vdd_aux sg13_lv_pmos w=32u l=2u ng=64
+xload_keep vdd_aux vbk vdd_aux vdd_aux sg13_lv_pmos w=29u l=2u ng=58
 
 * test current into each replica drain, and a hold on each line that is
 * open (1 Tohm) for the loop and closed (1 mohm) to remove the replica's feedback

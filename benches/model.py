@@ -112,7 +112,7 @@ def offset_deck():
     measures = [timing(key, node, 1) for key, node in nodes.items()]
     measures += ["let w0 = ((d0na - d0a) - (d0nb - d0b))*1e12", 'echo "figure w0_RANGE_ps = $&w0"']
     body = ["xd0 a b vbn_fast vbn_off vbk rearm_b vdd_ip 0 fixture_d0"]
-    return deck("D0 with its latches, fine and coarse range", 13, body, nodes.values(), measures)
+    return deck("D0 with its latches, fine and coarse range", 10, body, nodes.values(), measures)
 
 
 def main():

@@ -12,15 +12,15 @@ clb lag vss 4f
 xtie hi vdd vss sg13g2_tiehi
 xlstart start_q start_qn start hi rearm_b vdd vss sg13g2_dfrbp_1
 xlstop stop_q stop_qn stop hi rearm_b vdd vss sg13g2_dfrbp_1
-xs start_q an vbn_off vbk rearm_b vdd vss line13
-xf stop_q bn vbn_fast vbk rearm_b vdd vss line13
+xs start_q an vbn_off vbk rearm_b vdd vss line10
+xf stop_q bn vbn_fast vbk rearm_b vdd vss line10
 xnext an bn vdd vss next_front
 .ends fixture_d0
 
-* stage k: its own edges through a fast unit each, the stage, its pair of lines
+* stage k: its own edges through a buffer each, the stage, its pair of lines
 .subckt fixture_8 a b vbn_fast vbn_s vbk rearm_b vdd vss
-xa a ai vbn_fast vbk rearm_b vdd vss line1
-xb b bi vbn_fast vbk rearm_b vdd vss line1
+xa ai a vdd vss sg13g2_buf_2
+xb bi b vdd vss sg13g2_buf_2
 xs ai bi ga gb lead lag vdd vss swap_stage
 xls lead an vbn_s vbk rearm_b vdd vss line8
 xlf lag bn vbn_fast vbk rearm_b vdd vss line8
@@ -28,8 +28,8 @@ xnext an bn vdd vss next_front
 .ends fixture_8
 
 .subckt fixture_4 a b vbn_fast vbn_s vbk rearm_b vdd vss
-xa a ai vbn_fast vbk rearm_b vdd vss line1
-xb b bi vbn_fast vbk rearm_b vdd vss line1
+xa ai a vdd vss sg13g2_buf_2
+xb bi b vdd vss sg13g2_buf_2
 xs ai bi ga gb lead lag vdd vss swap_stage
 xls lead an vbn_s vbk rearm_b vdd vss line4
 xlf lag bn vbn_fast vbk rearm_b vdd vss line4
@@ -37,8 +37,8 @@ xnext an bn vdd vss next_front
 .ends fixture_4
 
 .subckt fixture_2 a b vbn_fast vbn_s vbk rearm_b vdd vss
-xa a ai vbn_fast vbk rearm_b vdd vss line1
-xb b bi vbn_fast vbk rearm_b vdd vss line1
+xa ai a vdd vss sg13g2_buf_2
+xb bi b vdd vss sg13g2_buf_2
 xs ai bi ga gb lead lag vdd vss swap_stage
 xls lead an vbn_s vbk rearm_b vdd vss line2
 xlf lag bn vbn_fast vbk rearm_b vdd vss line2
@@ -46,8 +46,8 @@ xnext an bn vdd vss next_front
 .ends fixture_2
 
 .subckt fixture_1 a b vbn_fast vbn_s vbk rearm_b vdd vss
-xa a ai vbn_fast vbk rearm_b vdd vss line1
-xb b bi vbn_fast vbk rearm_b vdd vss line1
+xa ai a vdd vss sg13g2_buf_2
+xb bi b vdd vss sg13g2_buf_2
 xs ai bi ga gb lead lag vdd vss swap_stage
 xls lead an vbn_s vbk rearm_b vdd vss line1
 xlf lag bn vbn_fast vbk rearm_b vdd vss line1
@@ -56,8 +56,8 @@ xnext an bn vdd vss next_front
 
 * lsb_stage holds stage 7 and its pair as drawn
 .subckt fixture_lsb a b vbn_fast vbn_s vbk rearm_b vdd vss
-xa a ai vbn_fast vbk rearm_b vdd vss line1
-xb b bi vbn_fast vbk rearm_b vdd vss line1
+xa ai a vdd vss sg13g2_buf_2
+xb bi b vdd vss sg13g2_buf_2
 xs ai bi ga gb an bn vbn_fast vbn_s vbk rearm_b vdd vss lsb_stage
 xnext an bn vdd vss next_front
 .ends fixture_lsb

@@ -3,7 +3,7 @@ Bias generator
 
 The bias generator ``bias_gen`` (``xschem/bias_gen.sch``) sets the gate
 voltage of the starving devices of each group of delay units (``vbn_fast``,
-``vbn_off``, ``vbn_80``, ``vbn_20``) and the gate voltage of the keepers
+``vbn_off``, ``vbn_160``, ``vbn_80``, ``vbn_20``) and the gate voltage of the keepers
 (``vbk``). Each ``vbn_*`` line comes from a replica loop: one finger of the
 unit's starving device, under a copy of its share of the unit's switch held
 on, carries the group's current divided by the unit's 12 fingers. A PMOS
@@ -55,10 +55,10 @@ which is fed by a 0.25 um finger on the same line.
 Reference and ranges
 --------------------
 
-``iref`` (10 uA) flows into the NMOS master MN0, 38 fingers of 1 um by 8 um.
+``iref`` (10 uA) flows into the NMOS master MN0, 44 fingers of 1 um by 8 um.
 MNF copies 4 fingers' worth into the PMOS master MP0, whose gate line ``vgp``
 drives every group mirror. All PMOS mirror fingers are 1 um by 4 um and carry
-0.263 uA. Each group has c fingers that are always on and 3c fingers whose
+0.227 uA. Each group has c fingers that are always on and 3c fingers whose
 gates are switched, to ``vgp`` in the fine range and to vdd in the coarse
 range, so the 4:1 step is set by finger count alone and is applied to every
 group at once. The switched fingers' drains stay on ``d_*``, which the loop
@@ -80,8 +80,8 @@ each ``d_*`` sits within about 10 mV of ``vref`` (0.829 to 0.833 V at tt).
 
 The keeper line ``vbk`` is the gate of MPK, a copy of the unit's keeper
 current source (0.5 um by 2 um), diode-connected through MPKS, a copy of the
-keeper's switch held on. MNK sinks k from the NMOS master line with 6 fingers
-of 0.72 um by 8 um, 0.2 uA a finger, so k moves in steps of 0.2 uA by finger
+keeper's switch held on. MNK sinks k from the NMOS master line with 7 fingers
+of 0.72 um by 8 um, 0.17 uA a finger, so k moves in steps of 0.17 uA by finger
 count. It takes no range step.
 
 Every current in the cell starts from ``iref``, the amplifiers' bias
@@ -99,11 +99,12 @@ Port       Direction Description
 ========== ========= ==================================================
 iref       input     reference current into the pin, 10 uA
 coarse     input     range select, 1 for coarse (logic level)
-vbn_fast   output    starving gate line, fast lines (42 units)
-vbn_off    output    starving gate line, D0 slow line (8 units)
-vbn_80     output    starving gate line, D1 to D5 slow lines (31 units)
+vbn_fast   output    starving gate line, fast lines (29 units)
+vbn_off    output    starving gate line, D0 slow line (10 units)
+vbn_160    output    starving gate line, D1 to D4 slow lines (15 units)
+vbn_80     output    starving gate line, D5 slow line (1 unit)
 vbn_20     output    starving gate line, D6 and D7 slow lines (3 units)
-vbk        output    keeper gate line, every unit (84), no range step
+vbk        output    keeper gate line, every unit (58), no range step
 vdd        inout     supply
 vss        inout     ground
 ========== ========= ==================================================
@@ -116,10 +117,11 @@ Nominal currents in uA. The unit current is 12 times the replica current.
 ======= ============ ============= ============= ========== ============
 Group   MP_* fingers MPS_* fingers Replica, fine Unit, fine Unit, coarse
 ======= ============ ============= ============= ========== ============
-fast    18           54            20.0          240        60
-off     2            6             2.22          26.7       6.67
-80      6            18            6.67          80         20
-20      12           36            13.3          160        40
+fast    15           45            13.6          164        41
+off     2            6             1.82          21.8       5.45
+160     3            9             2.73          32.7       8.18
+80      5            15            4.55          54.5       13.6
+20      10           30            9.09          109        27.3
 ======= ============ ============= ============= ========== ============
 
 Devices
@@ -132,9 +134,8 @@ number of fingers.
 =================== ===================== =====================================================
 Device              Size                  Reason
 =================== ===================== =====================================================
-MN0                 1u/8u x 38            NMOS master, 0.263 uA a finger. 38 rather than 36
-                                          because the copy through MNF, whose drain sits
-                                          0.3 V above the master's, ran 9.5% high with 36
+MN0                 1u/8u x 44            NMOS master, 0.227 uA a finger, which sets the
+                                          fine LSB near 20 ps at tt (see History)
 MNF                 1u/8u x 4             feed of the PMOS master
 MP0                 1u/4u x 4             PMOS master, same finger as the group mirrors
 MP_*, MPS_*         1u/4u x c, x 3c       group mirrors, weak inversion, 0.36 V drain-source
@@ -159,11 +160,11 @@ C_*                 cap_cmim 100u/100u    15.4 pF a line, dominant pole, holds t
                                           against the units' kick (see Decoupling)
 R1 to R10           rppd 0.5u/115u        divider for ``vref``, 60 kohm a segment
 MPREF, MNREF        0.25u/1u, 0.25u/8u    ``vcg`` at the common gates' current density
-CG                  cap_cmim 36u/36u      about 2 pF on ``vcg``, shared by the four loops
+CG                  cap_cmim 36u/36u      about 2 pF on ``vcg``, shared by the five loops
 MPK                 0.5u/2u               copy of the keeper current source
 MPKS                0.3u/0.13u            copy of the keeper switch, held on. Its size must
                                           follow the unit's keeper switch
-MNK                 0.72u/8u x 6          k = 1.2 uA, 0.2 uA a finger
+MNK                 0.72u/8u x 7          k = 1.2 uA, 0.17 uA a finger
 CK                  cap_cmim 36u/36u      about 2 pF from ``vbk`` to vdd
 =================== ===================== =====================================================
 
@@ -184,7 +185,7 @@ zero in 300 ps, gave a kick of 8.6 fC at a gate voltage of 0.55 V, 6.1 fC at
 
 With 15.4 pF of MIM capacitance and the idle gates of the line's units (57
 fF a unit in the triode region), one unit's kick moves each line by at most
-0.1% of its voltage:
+0.1% of its voltage (line levels of the first sizing, four groups):
 
 ======== ========== ======== ======= ============
 Line     Level (tt) Kick     Line C  Kick / level
@@ -208,7 +209,7 @@ Testbenches
 from an ideal source and drives ``coarse`` through two ``sg13g2_inv_1``. Each
 line carries its group's starving gates as one NMOS of 1 um by 0.5 um
 fingers (12 a unit, drain and source at ground) and 50 fF of wire, and
-``vbk`` carries 84 keeper gates. One unit leg a group, a 2u/0.13u switch held
+``vbk`` carries 58 keeper gates. One unit leg a group, a 2u/0.13u switch held
 on above a 12-finger starving device with its drain held at 0.7 vdd, gives
 the unit's current. One keeper leg (source, switch held on, drain at 0.7 vdd)
 gives k. The supply and the reference ramp up from zero in 1 us, the
@@ -220,8 +221,8 @@ schematic netlist.
 - ``unit_*`` is the unit leg's current, ``step_*`` its fine over coarse
   ratio, ``replica_step_*`` the same for the replica itself, and
   ``step_error_max_pct`` the largest deviation of ``step_*`` from 4.
-- ``ratio_*`` are unit currents over the fast group's (nominal 1/9, 1/3,
-  2/3), and ``ratio_error_max_pct`` the largest deviation.
+- ``ratio_*`` are unit currents over the fast group's (nominal 2/15, 1/5,
+  1/3, 2/3), and ``ratio_error_max_pct`` the largest deviation.
 - ``settle_*`` is the last time after a range change at which a unit's
   current lies outside 0.1% of its settled value, and ``startup_*`` the same
   from the start of the supply ramp.
@@ -237,7 +238,7 @@ Tohm while the loop is closed), which removes the replica's feedback, and the
 drain impedance is found again. The return ratio is T = Z_held/Z_closed - 1,
 and the phase margin is 180 degrees plus the phase of T where its magnitude is 1,
 interpolated on log|T| between the two points around it (20 points a
-decade). ``phase_margin_deg`` is the worst of the eight loops and ranges.
+decade). ``phase_margin_deg`` is the worst of the ten loops and ranges.
 
 Two checks were made at tt in a scratch deck, not kept:
 
@@ -262,52 +263,59 @@ Loop stability, phase margin in degrees and unity crossing in kHz:
 ===== ====== ============ ============ ============
 Loop  Range  tt           slow_cold    fast_hot
 ===== ====== ============ ============ ============
-fast  fine   84.9 / 662   84.8 / 395   85.1 / 695
-fast  coarse 86.6 / 495   86.9 / 504   86.7 / 484
-off   fine   89.1 / 333   89.3 / 342   89.1 / 322
-off   coarse 89.8 / 135   89.8 / 142   90.2 / 129
-80    fine   87.3 / 496   87.7 / 496   87.4 / 491
-80    coarse 88.9 / 264   89.0 / 273   88.9 / 253
-20    fine   84.8 / 598   85.3 / 553   84.9 / 620
-20    coarse 86.6 / 421   87.0 / 428   86.7 / 411
-worst        84.8         84.8         84.9
+fast  fine   85.1 / 662   85.4 / 601   85.2 / 679
+fast  coarse 87.3 / 430   87.5 / 439   87.4 / 421
+off   fine   89.0 / 300   89.2 / 308   89.1 / 290
+off   coarse 89.8 / 120   89.8 / 126   90.3 / 115
+160   fine   88.5 / 369   88.7 / 376   88.5 / 359
+160   coarse 89.6 / 161   89.6 / 168   89.7 / 154
+80    fine   87.4 / 483   87.8 / 482   87.4 / 480
+80    coarse 89.0 / 235   89.2 / 243   89.1 / 226
+20    fine   84.9 / 558   85.3 / 537   85.0 / 573
+20    coarse 87.4 / 352   87.7 / 360   87.5 / 342
+worst        84.9         85.3         85.0
 ===== ====== ============ ============ ============
 
-The dc return ratio is 40 dB (offset loop, coarse range, fast_hot) to 69 dB.
+The dc return ratio is 39 dB (off loop, coarse range, fast_hot) to 69 dB.
 
 Unit currents in uA, and the range step of the unit leg and of the replica:
 
 ================== ======= ========= ========
 Figure             tt      slow_cold fast_hot
 ================== ======= ========= ========
-unit_fast_fine     246.4   231.1     257.1
-unit_fast_coarse   61.73   58.76     64.24
-unit_off_fine      27.42   26.20     28.44
-unit_80_fine       82.32   78.31     85.64
-unit_20_fine       164.7   156.2     171.6
-step_fast          3.992   3.933     4.002
-step_off           3.996   3.976     3.995
-step_80            4.002   3.980     4.014
-step_20            4.000   3.979     4.010
-replica_step_fast  4.000   4.001     3.997
-replica_step_off   3.997   4.001     3.996
-replica_step_80    3.999   4.001     4.001
-replica_step_20    3.999   4.000     3.998
-step_error_max_pct 0.21    1.68      0.36
+unit_fast_fine     179.6     169.7     187.5
+unit_fast_coarse   44.89     42.67     46.77
+unit_off_fine      23.93     22.82     24.86
+unit_160_fine      35.91     34.17     37.34
+unit_80_fine       59.87     56.86     62.37
+unit_20_fine       119.79    113.50    124.99
+step_fast          4.000     3.977     4.009
+step_off           3.996     3.976     3.996
+step_160           3.999     3.977     4.010
+step_80            4.002     3.978     4.015
+step_20            4.002     3.982     4.013
+replica_step_fast  4.000     4.001     3.998
+replica_step_off   3.997     4.002     3.998
+replica_step_160   3.999     4.001     4.004
+replica_step_80    3.999     4.001     4.003
+replica_step_20    3.999     4.000     4.000
+step_error_max_pct 0.09      0.59      0.38
 ================== ======= ========= ========
 
-Group ratios (nominal 0.11111, 0.33333 and 0.66667):
+Group ratios (nominal 0.13333, 0.2, 0.33333 and 0.66667):
 
 =================== ======= ========= ========
 Figure              tt      slow_cold fast_hot
 =================== ======= ========= ========
-ratio_off_fine      0.11128 0.11337   0.11061
-ratio_off_coarse    0.11115 0.11214   0.11080
-ratio_80_fine       0.33411 0.33886   0.33309
-ratio_80_coarse     0.33324 0.33482   0.33209
-ratio_20_fine       0.66822 0.67583   0.66729
-ratio_20_coarse     0.66681 0.66788   0.66603
-ratio_error_max_pct 0.23    2.03      0.45
+ratio_off_fine      0.13328   0.13445   0.13257
+ratio_off_coarse    0.13342   0.13449   0.13300
+ratio_160_fine      0.19997   0.20136   0.19917
+ratio_160_coarse    0.20003   0.20141   0.19911
+ratio_80_fine       0.33345   0.33504   0.33264
+ratio_80_coarse     0.33332   0.33496   0.33211
+ratio_20_fine       0.66713   0.66875   0.66663
+ratio_20_coarse     0.66683   0.66802   0.66589
+ratio_error_max_pct 0.07      0.87      0.58
 =================== ======= ========= ========
 
 Line voltages in volts, fine over coarse:
@@ -315,14 +323,15 @@ Line voltages in volts, fine over coarse:
 ======== ============= ============= =============
 Line     tt            slow_cold     fast_hot
 ======== ============= ============= =============
-vbn_fast 0.557 / 0.401 0.630 / 0.489 0.495 / 0.317
-vbn_off  0.342 / 0.270 0.439 / 0.380 0.249 / 0.166
-vbn_80   0.427 / 0.325 0.510 / 0.425 0.346 / 0.229
-vbn_20   0.501 / 0.370 0.575 / 0.462 0.432 / 0.281
-vbk      0.544         0.393         0.715
+vbn_fast 0.512 / 0.376 0.584 / 0.467 0.445 / 0.288
+vbn_off  0.334 / 0.264 0.432 / 0.375 0.239 / 0.159
+vbn_160  0.360 / 0.282 0.454 / 0.390 0.270 / 0.180
+vbn_80   0.399 / 0.307 0.487 / 0.410 0.314 / 0.209
+vbn_20   0.464 / 0.348 0.542 / 0.444 0.390 / 0.256
+vbk      0.542         0.391         0.712
 ======== ============= ============= =============
 
-The keeper current k is 1.194 uA at tt, 1.073 uA at slow_cold and 1.297 uA
+The keeper current k is 1.211 uA at tt, 1.082 uA at slow_cold and 1.319 uA
 at fast_hot, the same in both ranges.
 
 Settling to 0.1% of the unit current after a range change, in us (limit 10):
@@ -331,10 +340,11 @@ Settling to 0.1% of the unit current after a range change, in us (limit 10):
 Line  tt            slow_cold     fast_hot
       coarse fine   coarse fine   coarse fine
 ===== ============= ============= =============
-fast  2.06   3.92   2.28   4.22   2.24   3.74
-off   8.48   4.42   8.08   4.64   8.30   4.42
-80    4.72   4.08   4.66   4.28   4.56   3.84
-20    2.74   3.98   2.88   4.22   2.80   3.78
+fast  2.36   3.94   2.20   4.16   2.72   3.72
+off   9.10   5.06   8.64   5.28   8.98   4.94
+160   7.00   3.64   6.64   3.98   6.88   3.80
+80    4.86   4.08   4.52   4.26   4.84   3.68
+20    2.80   4.02   2.72   4.22   3.04   3.74
 ===== ============= ============= =============
 
 The offset line into the coarse range is the slowest. Once MNP_off has let
@@ -342,8 +352,8 @@ go, it settles linearly with a time constant of about 1.2 us, the line
 capacitance over the replica's gm at 0.55 uA.
 
 Start-up. From the zero state (supply and reference ramping up from 0 V in
-1 us) every loop reaches 0.1% of its fine current within 5.74 us at tt, 7.30
-us at slow_cold and 4.48 us at fast_hot (``startup_*``, latest of the four).
+1 us) every loop reaches 0.1% of its fine current within 6.26 us at tt, 7.50
+us at slow_cold and 4.98 us at fast_hot (``startup_*``, latest of the five).
 
 Supply current of the cell and the reference, in uA, and power in the fine
 range:
@@ -351,21 +361,20 @@ range:
 ============ ===== ========= ========
 Figure       tt    slow_cold fast_hot
 ============ ===== ========= ========
-block_fine   58.98 55.86     61.68
-block_coarse 26.00 24.74     27.28
-fine, uW     70.8  60.3      81.4
+block_fine   50.23     47.50     52.67
+block_coarse 23.72     22.54     24.96
+fine, uW     60.3      51.3      69.5
 ============ ===== ========= ========
 
-At tt the fine range splits into the reference (10 uA), the replicas (43.9
-uA), the divider (about 2 uA), k (1.2 uA), the PMOS master feed (1.05 uA),
-the detectors (1.05 uA) and the common-gate bias (about 0.5 uA). The cell takes 71 uW,
-36 uW more than the first cell, and the delay units themselves draw current
-only while their ramps run.
+At tt the fine range splits into the reference (10 uA), the replicas (35.3
+uA), and the divider, k, the PMOS master feed, the detectors and the
+common-gate bias (about 5 uA together). The delay units themselves draw
+current only while their ramps run.
 
 Attempts
 --------
 
-Both attempts were run with the two commands above at the three corners.
+Each attempt was run with the two commands above at the three corners.
 
 1. MPD_* 0.15u/4u, MND_* 0.25u/8u x 1, MNP_* 0.15u/1u. At fast_hot the
    detector output sat at 58 mV, because MPD_* at 0.4 V source-gate carried
@@ -374,17 +383,24 @@ Both attempts were run with the two commands above at the three corners.
    range: ``replica_step_off`` 4.073 and ``step_error_max_pct`` 1.88 at
    fast_hot (0.20 at tt, 1.68 at slow_cold). Phase margins were within 0.3
    degrees of the present ones, settling at most 7.2 us.
-2. Present cell: MPD_* 0.15u/8u, MND_* four fingers, MNP_* 0.15u/2u. The
+2. MPD_* 0.15u/8u, MND_* four fingers, MNP_* 0.15u/2u. The
    detector output sits within a few mV of ground, and the replica steps lie
    within 0.11% of 4 at every corner. The weaker pull-down lengthened the
    offset line's settling into the coarse range from 7.2 to 8.5 us.
+3. Present cell: a fifth loop for the 160 ps group (D1 to D4), finger counts
+   of 15, 2, 3, 5 and 10 (fast, offset, 160, 80 and 20 ps groups, times four
+   in the fine range), MN0 at 44 fingers so that the fine LSB lies near 20 ps
+   at tt, and MNK at 7 fingers to keep k near 1.2 uA. The tables above are of
+   this cell. The offset line settles into the coarse range in 9.1 us at tt,
+   inside the 10 us limit with little margin.
 
 Limits
 ------
 
 Switch copy. The loop holds the replica's step within 0.11% of 4, but the
-unit leg's step departs from it at slow_cold (3.933 for the fast group, 1.7%)
-and by up to 0.36% at fast_hot. MNW_* is one narrow device, 0.17u/0.15u,
+unit leg's step departs from it at slow_cold (3.977 for the fast group, 0.6%,
+with five groups and 44 master fingers; 3.933 at the first sizing) and by up
+to 0.38% at fast_hot. MNW_* is one narrow device, 0.17u/0.15u,
 while the unit's switch is one 2u/0.13u device, and the two do not drop the
 same voltage over the corners (the difference moves the starving device's
 drain by 25 mV at tt when the length is 0.13 um). In plain ngspice runs of
@@ -395,11 +411,12 @@ switch that is an exact twelfth of the unit's needs the unit's switch drawn
 as 12 fingers of the replica's device. The same cause gives the group ratio
 errors of up to 2.0% at slow_cold, because the groups' switch drops differ.
 
-Absolute current. The fast unit carries 246 uA at tt against 240 uA, because
-the replica carries 4% more than its share (20.82 uA). MN0's finger count
-sets this.
+Absolute current. The fast unit carries 179.6 uA at tt, 10% above the
+nominal 164 uA, because the replica carries more than its share (15.1 uA
+against 13.6). MN0's finger count sets this, and it is set for the LSB, not
+for the nominal current.
 
-20 ps group resolution. One finger of MP_20 is 1/12 of that group's current,
+20 ps group resolution. One finger of MP_20 is 1/10 of that group's current,
 about 3% of its pair's weight. The group's final ratio will need a finer step
 than this.
 
@@ -408,7 +425,7 @@ threshold spread of about 5.5 mV, which moves a group's current by several
 percent, equally in both ranges, so the group ratios carry it and the range
 step does not.
 
-Decoupling area. The four 15.4 pF line capacitors take 40 000 square um.
+Decoupling area. The five 15.4 pF line capacitors take 50 000 square um.
 
 History
 -------

@@ -19,9 +19,12 @@ no current after the edge. While the line waits armed, the keeper holds
 ``x`` high against leakage.
 
 Re-arm precharges ``x`` through MPR while ``rearm_b`` is low, unstarved. The
-detector then returns ``out`` low by itself, so re-arm does not travel down a
-line. MPR wins over a fast-group starving current if the unit's input is
-still high when re-arm starts.
+detector then returns ``out`` low by itself. A unit whose input is still high
+when re-arm starts holds ``x`` low, because MPR does not win over a
+fast-group starving current at slow_cold, so re-arm runs down a line one unit
+after another, about 0.3 ns a unit at slow_cold (design_notes.rst). The
+longest line, D0's ten units, is armed again within the 10 ns that the host
+holds ``rearm``.
 
 Ports
 -----
@@ -73,7 +76,12 @@ pair80 99 ps at the same current.
 Bias
 ----
 
-Every group's ``vbn`` comes from a replica of one starving finger (1u/0.5u)
+The pair bench below biases the unit through ideal replicas. In the
+converter, bias_gen sets five groups (fast, offset at I_f/7.5, 160 ps at
+I_f/5, 80 ps at I_f/3 and 20 ps at 2I_f/3) with I_f near 180 uA at tt and k
+near 1.2 uA (bias_gen.rst), and the model bench weighs the pairs there.
+
+Every group's ``vbn`` in the pair bench comes from a replica of one starving finger (1u/0.5u)
 under a switch held on (2u/0.13u), whose drain is held at 0.7·VDD. The
 replica carries I_group/M with M = 12. ``vbk`` is the gate of a diode copy of
 MPK carrying k.

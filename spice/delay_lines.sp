@@ -26,9 +26,8 @@ x1 in mid vbn vbk rearm_b vdd vss line8
 x2 mid out vbn vbk rearm_b vdd vss line8
 .ends line16
 
-* D0: 13 pairs of the offset group make its 128 LSB
-.subckt line13 in out vbn vbk rearm_b vdd vss
-x1 in n8 vbn vbk rearm_b vdd vss line8
-x2 n8 n12 vbn vbk rearm_b vdd vss line4
-x3 n12 out vbn vbk rearm_b vdd vss line1
-.ends line13
+* D0: ten pairs of the offset group make its 128 LSB
+.subckt line10 in out vbn vbk rearm_b vdd vss
+x1 in mid vbn vbk rearm_b vdd vss line8
+x2 mid out vbn vbk rearm_b vdd vss line2
+.ends line10

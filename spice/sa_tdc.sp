@@ -22,8 +22,8 @@ cw2 vbn_20 vss 10f
 cwk vbk vss 60f
 
 * D0: START on the offset line, STOP on the fast line
-xd0s start_q a1 vbn_off vbk rearm_b vdd vss line13
-xd0f stop_q b1 vbn_fast vbk rearm_b vdd vss line13
+xd0s start_q a1 vbn_off vbk rearm_b vdd vss line10
+xd0f stop_q b1 vbn_fast vbk rearm_b vdd vss line10
 
 xs1 a1 b1 ga1 gb1 lead1 lag1 vdd vss swap_stage
 xd1s lead1 a2 vbn_160 vbk rearm_b vdd vss line8

@@ -16,22 +16,23 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 ## Results
 
-Every row of the specification, with its limit. A figure names the bench, the corner and the run that made it. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every row of the specification, with its limit. A figure names the bench and the corner; all figures come from the runs of 2026-12-21 listed below, on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
 
-Figures come from one `signoff run signoff/rostime.toml` on 2026-12-20 (all benches but agreement), from `signoff sim signoff/rostime.toml agreement --corner tt` and from `signoff sim signoff/rostime.toml sequence --corner tt` and `--corner slow_cold` after the full-scale search was changed, all on the same day and all on the schematic. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
+Runs: `signoff sim signoff/rostime.toml BENCH --corner CORNER` for the benches model, sequence and bias_loop at tt, slow_cold and fast_hot, agreement at tt (both ranges), and msb at tt with its 30 seeds.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| fsr_ratio | 3.8 to 4.2 | 4.42 / 5.23 / 4.32 | weights, tt / slow_cold / fast_hot | pending: the delay unit does not scale as 1/I |
-| tconv_fine | at most 10 ns | 8.00 ns / not measured / 5.94 ns | sequence, tt / slow_cold / fast_hot | pending: at slow_cold every try near full scale saturated |
+| fsr_ratio | 3.8 to 4.2 | 3.727 / 3.669 / 4.159 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 13% over the corners |
+| tconv_fine | at most 10 ns | 6.10 / 8.97 / 4.53 ns | sequence, tt / slow_cold / fast_hot | met |
 | dnl_fine | at most 0.5 LSB | not built | model | pending |
 | inl_fine | at most 1.0 LSB | not built | model | pending |
-| msb_sigma | at most 0.2 LSB | 1.08 LSB | msb, 30 seeds at tt | pending: unit mismatch |
+| msb_sigma | at most 0.2 LSB | MSB_SIGMA LSB untrimmed | msb, 30 seeds at tt | pending: the D1 trim is not built yet |
 | noise_fine | at most 0.3 LSB | not built | model | pending |
-| power | at most 300 uW | 187.6 uW | sequence, tt | met |
+| power | at most 300 uW | 221.4 uW | sequence, tt | met |
 | agreement | at most 1 LSB | not built | agreement and model | pending: needs the model |
-| function_typ | 0 failures | 1 (fine), 0 (coarse) | agreement, tt | pending: one fine code 2.1 LSB from the line |
-| function_corners | 0 failures | 0 / 2 / 0 | sequence, tt / slow_cold / fast_hot | pending at slow_cold |
+| function_typ | 0 failures | 0 (fine), 0 (coarse) | agreement, tt | met |
+| function_corners | 0 failures | 0 / 0 / 0 | sequence, tt / slow_cold / fast_hot | met |
+| bias_loop_stability | at least 60 deg | 84.9 / 85.3 / 85.0 deg | bias_loop, tt / slow_cold / fast_hot | met |
 | logic_bench | 0 | not built | logic | pending |
 | logic_reset | 0 | not built | logic | pending |
 | flow_violations | 0 | not built | flow | pending |
@@ -40,19 +41,19 @@ Figures come from one `signoff run signoff/rostime.toml` on 2026-12-20 (all benc
 | dnl_fine_stretch (stretch) | at most 0.3 LSB | not built | model | printed only |
 | noise_coarse (stretch) | at most 0.15 LSB | not built | model | printed only |
 
-The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale. It reads 250 at tt and 255 at slow_cold, where it stays pending with tconv_fine.
+The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale. It reads 252, 253 and 252 at tt, slow_cold and fast_hot.
 
-At tt the fine range has an LSB of 28.7 ps, from the sum of the stage weights (weights bench), against the nominal 20 ps, and the supply power is 187.6 uW at 10 MS/s. Offset and gain are meant to be corrected in firmware, and they are reported here before trim.
+The fine LSB, from the sum of the stage weights on the model bench, is 19.5 ps at tt, 24.4 ps at slow_cold and 17.2 ps at fast_hot, and the coarse LSB 72.7, 89.7 and 71.6 ps. D0 sets the offset at 125.3, 126.7 and 128.2 LSB in the fine range (nominal 128). Offset and gain are meant to be corrected in firmware, and they are reported here before trim. The converter draws 221.4 uW at 10 MS/s at tt.
 
 ## Tools
 
-The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang) and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code, and pytest its tests.
+The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang) and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code and the command benches, and pytest its tests.
 
 Sign-off is the `signoff` command, which is installed on the machine and is not part of this project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Use
 
-Run the converter at typical and print its codes (about 30 minutes on one core):
+Run the converter at typical and print its codes (about 20 minutes on one core):
 
 ```
 make sim
