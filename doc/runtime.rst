@@ -1,40 +1,37 @@
 Run time
 ========
 
-ngspice spends about 20 ms on each Newton iteration of the whole converter, about 11 us for each of its roughly 1800 PSP devices, and one fine conversion at reltol 1e-4 takes about 2200 time points and 8000 iterations. Every transistor bench therefore costs minutes, and the whole check is dominated by the number of conversions it simulates.
+ngspice spends about 13 ms on each Newton iteration of the whole converter (about 1500 PSP devices, most of their cost in the model evaluation), and one period of the sequence bench at tt, with a re-arm, a conversion and the next re-arm, takes about 4300 time points and 16 000 iterations (212 s on one core, scratch run of the sequence deck cut to 130 ns). A conversion takes about 1200 of those time points and each re-arm about 450, because re-arm runs down every line one unit after another (design_notes.rst). Every whole-converter bench therefore costs minutes, and the whole check is dominated by the number of conversions that it simulates.
 
-First whole conversion
-----------------------
+Every bench runs at reltol 1e-4 with gear integration and KLU. A scratch comparison on stage 1 found gear at 1e-4 7 ps light against gear at 1e-5 on a 1.85 ns weight, and the trapezoidal rule 30% faster but with weights 13 ps apart between the two decisions (design_notes.rst, Time step accuracy).
 
-The first sequence run at tt (10 periods of 100 ns and the full-scale conversion, reltol 1e-4, the default SPARSE solver, a maximum step of 1 ns) took 30.2 minutes on one core. Before the maximum step was set, the same deck had run 27 CPU minutes without finishing its first transient.
+What was cut
+------------
 
-Three periods of the same deck were timed with other solver settings. Edge times of internal nodes were compared with the reltol 1e-4 run.
+- The weights bench is gone. The model bench (``benches/model.py``) simulates each stage in its own small deck, both ranges in one run, so no deck carries the devices of the other stages while its edges run.
+- The swap multiplexer's parallel output devices are merged into single devices with fingers (swap_mux.rst), the equalizers are gone, and the stage fixtures of the model and msb benches drive each stage through a kit buffer in place of a delay unit.
+- D1 to D4 use the 160 ps group, so the converter has 58 delay units in place of 84.
+- The sequence bench aims its full-scale conversion 2 LSB below the line fitted to its unsaturated codes, and one try served at every corner (codes 252, 253 and 252).
+- The whole-converter benches save only the nodes that their post scripts read.
 
-================================ ======== ==================================
-Settings                         Time (s) Largest edge error against 1e-4
-================================ ======== ==================================
-reltol 1e-4                      554      reference
-reltol 1e-4, KLU                 438      0.4 ps
-reltol 1e-3                      300      155 ps
-reltol 1e-3, trtol 1             501      57 ps
-reltol 1e-4, trtol 20, KLU       269      64 ps
-reltol 3e-4, KLU                 257      47 ps
-================================ ======== ==================================
+Runs while designing
+--------------------
 
-Only KLU keeps the edges, so every bench runs at reltol 1e-4 with KLU. A looser tolerance moves arbiter 8's inputs by several LSB.
+Wall times of single runs on this machine's 8 cores with seven to ten simulations running at once, so each run had about one core:
+
+=========================== ================ ===================
+Bench                        Runs in a check  Minutes a run
+=========================== ================ ===================
+sequence                    3 corners        19 to 24
+agreement                   2 ranges         19
+model                       3 corners        4.6 to 5.0
+msb                         30 samples       about 1.8 (CPU)
+bias_loop                   3 corners        0.2
+=========================== ================ ===================
 
 Whole check
 -----------
 
-One ``signoff run signoff/rostime.toml`` on this machine's 8 cores, with every bench except agreement, took 40 minutes and 243 CPU minutes. Each bench's run:
+The final check was one ``.ci/run`` in a clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``.
 
-=========================== =========== ===================
-Bench                        Runs        Minutes a run
-=========================== =========== ===================
-sequence                    3 corners   32 to 39
-weights                     3 corners   13 to 14
-msb                         30 samples  3 to 4
-agreement                   2 ranges    about 25 (timed alone, 33 with another job)
-=========================== =========== ===================
-
-The whole ``.ci/run`` on a clean clone, agreement included, took 48 minutes and 266 CPU minutes on 8 cores. The plan allows 150 CPU minutes, so that CI also finishes on a 2-core machine, and the check takes nearly twice that. The 30 mismatch samples of msb (120 CPU minutes) and the three whole-converter sequences (110) are the largest parts. This stands on the pending list as ``ci_time``.
+FINAL_CHECK_TABLE
