@@ -61,17 +61,17 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The first converter's coarse-to-fine ratio was 4.42, 5.23 and 4.32 at tt, slow_cold and fast_hot. The two-transition unit departed from 1/I through its bias copy, its starving devices' channel charge and a switch gated by a starved ramp.
      - serious
      - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
-     - Model bench, row fsr_ratio: 3.727, 3.669 and 4.159 at tt, slow_cold and fast_hot. The corner spread (13%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
+     - Model bench, row fsr_ratio: 3.729, 3.672 and 4.171 at tt, slow_cold and fast_hot. The corner spread (13%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
    * - M3
      - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
      - serious
      - No equalizers. Every edge into a unit, an arbiter or a multiplexer has the detector's shape, and the multiplexer's outputs copy it.
-     - Model bench, each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 4 ps and stage 1 is 14 to 28 ps light. In the coarse range stage 1 is 89 to 114 ps light (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
+     - Model bench, each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 10 ps and stage 1 is 13 to 27 ps light. In the coarse range stage 1 is 84 to 112 ps light and stages 2 to 7 lie within 30 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
    * - M4
      - The fine LSB was 28.7 ps.
      - moderate
      - I_f set from the pair weights, and the 20 ps group's current from the unit's measured t(I).
-     - Model bench: 19.5 ps at tt, 24.4 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
+     - Model bench: 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
    * - M5
      - At slow_cold the hold chains were shorter than the arbiter's resolution, and STOP to DONE could not be timed.
      - serious

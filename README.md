@@ -16,17 +16,15 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 ## Results
 
-Every row of the specification, with its limit. A figure names the bench and the corner; all figures come from the runs of 2026-12-21 listed below, on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
-
-Runs: `signoff sim signoff/rostime.toml BENCH --corner CORNER` for the benches model, sequence and bias_loop at tt, slow_cold and fast_hot, agreement at tt (both ranges), and msb at tt with its 30 seeds.
+Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-21 (`.ci/run` on a clean clone, which runs `signoff run signoff/rostime.toml`), on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| fsr_ratio | 3.8 to 4.2 | 3.727 / 3.669 / 4.159 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 13% over the corners |
+| fsr_ratio | 3.8 to 4.2 | 3.729 / 3.672 / 4.171 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 13% over the corners |
 | tconv_fine | at most 10 ns | 6.10 / 8.97 / 4.53 ns | sequence, tt / slow_cold / fast_hot | met |
 | dnl_fine | at most 0.5 LSB | not built | model | pending |
 | inl_fine | at most 1.0 LSB | not built | model | pending |
-| msb_sigma | at most 0.2 LSB | MSB_SIGMA LSB untrimmed | msb, 30 seeds at tt | pending: the D1 trim is not built yet |
+| msb_sigma | at most 0.2 LSB | 1.97 LSB untrimmed (mean 126.5) | msb, 30 seeds at tt | pending: the D1 trim is not built yet |
 | noise_fine | at most 0.3 LSB | not built | model | pending |
 | power | at most 300 uW | 221.4 uW | sequence, tt | met |
 | agreement | at most 1 LSB | not built | agreement and model | pending: needs the model |
@@ -43,7 +41,7 @@ Runs: `signoff sim signoff/rostime.toml BENCH --corner CORNER` for the benches m
 
 The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale. It reads 252, 253 and 252 at tt, slow_cold and fast_hot.
 
-The fine LSB, from the sum of the stage weights on the model bench, is 19.5 ps at tt, 24.4 ps at slow_cold and 17.2 ps at fast_hot, and the coarse LSB 72.7, 89.7 and 71.6 ps. D0 sets the offset at 125.3, 126.7 and 128.2 LSB in the fine range (nominal 128). Offset and gain are meant to be corrected in firmware, and they are reported here before trim. The converter draws 221.4 uW at 10 MS/s at tt.
+The fine LSB, from the sum of the stage weights on the model bench, is 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, and the coarse LSB 72.9, 89.8 and 71.7 ps. D0 sets the offset at 125.1, 126.6 and 128.4 LSB in the fine range (nominal 128). Offset and gain are meant to be corrected in firmware, and they are reported here before trim. The converter draws 221.4 uW at 10 MS/s at tt.
 
 ## Tools
 
@@ -53,7 +51,7 @@ Sign-off is the `signoff` command, which is installed on the machine and is not 
 
 ## Use
 
-Run the converter at typical and print its codes (about 20 minutes on one core):
+Run the converter at typical and print its codes (20 to 35 minutes on one core):
 
 ```
 make sim
@@ -65,7 +63,7 @@ Run the whole check, as CI does: build everything, run `signoff run` on every co
 make check
 ```
 
-`.ci/run` installs what the check needs and calls `make check`.
+`.ci/run` installs what the check needs and calls `make check`. The whole check takes about 230 core-minutes, 117 minutes on two cores (doc/runtime.rst).
 
 ## Contents
 
