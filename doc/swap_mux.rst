@@ -32,7 +32,7 @@ sees the same edge as every other unit.
 
 The idle first-level gate of each output is disturbed when its data input rises, and the
 disturbance reaches the output through the output PMOS of that input. The leading output
-sees it after its own edge and the lagging output before, so the lead-to-lag difference
+sees it after its own edge and the lagging output before, so the difference from lead to lag
 would depend on the interval. The data NMOS is therefore narrow (3 µm, L 0.3 µm for its
 threshold matching) and the select PMOS wide (4 µm), which holds the idle node.
 
@@ -156,7 +156,7 @@ Design problems met
 -------------------
 
 With output PMOS of 2 µm and the earlier first-level sizes (data NMOS 8/0.13 µm, select
-PMOS 1 µm), the lead-to-lag difference was +0.44 ps for data 20 ps apart and −0.51 ps for
+PMOS 1 µm), the difference from lead to lag was +0.44 ps for data 20 ps apart and −0.51 ps for
 50 ps apart, against 0.04 ps at 400 ps. The old multiplexer in the same test gave +0.47
 and −0.42 ps. Tying the idle first-level inputs of the output gates to vdd removed it
 (below 0.025 ps), which located the coupling. A stack-node precharge PMOS did not help,
