@@ -79,8 +79,8 @@ inverter of a delay unit. A hold chain is six ``sg13g2_inv_1``, one ``sg13g2_inv
 ``sg13g2_inv_4``, whose sharp edge drives the multiplexer's data input.
 
 The hold delays the leading edge until the grant has reached the multiplexer, so for any
-interval of at least 5 ps at tt (0.25 LSB) and 10 ps at slow_cold (0.5 LSB) the lead-to-lag
-output difference follows the input difference. A smaller residual is lost, because the
+interval of at least 5 ps at tt (0.25 LSB) and 10 ps at slow_cold (0.5 LSB) the output
+difference from lead to lag follows the input difference. A smaller residual is lost, because the
 multiplexer waits for the grant and both edges leave together. An even number of kit
 inverters gives steps of about 55 ps at tt. Six cells would give about 185 ps at tt (an
 estimate from the eight-cell chain, not simulated), below the 215 ps that a 5 ps residual
