@@ -72,7 +72,7 @@ Stage 1's weight in the fine range (a 16-unit line of the first layout of the gr
 D1 to D4 in a 160 ps group
 --------------------------
 
-The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and a stage adds 291 and 458 ps (swap_mux.rst). With the 42 fast units of the 80 ps plan, STOP to DONE at slow_cold would be about 0.4 + 6.4 + 3.2 + 0.7 = 10.7 ns, over the 10 ns limit. D1 to D4 therefore use a 160 ps group at I_f/5 (8, 4, 2 and 1 pairs), and the STOP path holds 29 fast units. D5 keeps one 80 ps pair, and D6 and D7 the 20 ps group. The offset group cannot stay at I_f/9, because the 4:1 step needs every group's finger count to divide by four and the fast group has 60 fingers, so D0 is ten pairs at I_f/7.5. A first count of 13 pairs, taken from the pair weight of the first bias sizing, gave 162 LSB at tt, and ten pairs give 125 to 127 LSB in the fine range at the three corners (model bench).
+The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and a stage adds 291 and 458 ps (swap_mux.rst). With the 42 fast units of the 80 ps plan, STOP to DONE at slow_cold would be about 0.4 + 6.4 + 3.2 + 0.7 = 10.7 ns, over the 10 ns limit. D1 to D4 therefore use a 160 ps group at I_f/5 (8, 4, 2 and 1 pairs), and the STOP path holds 29 fast units. D5 keeps one 80 ps pair, and D6 and D7 the 20 ps group. The offset group cannot stay at I_f/9, because the 4:1 step needs every group's finger count to divide by four and the fast group has 60 fingers, so D0 is ten pairs at I_f/7.5. A first count of 13 pairs, taken from the pair weight of the first bias sizing, gave 162 LSB at tt, and ten pairs give 125 to 128 LSB in the fine range at the three corners (model bench, final check of runtime.rst).
 
 Stage 1 light in the coarse range
 ---------------------------------
@@ -82,14 +82,14 @@ The model bench at tt gives stage 1 (eight 160 ps pairs) 84 ps (decision a) and 
 Fine LSB of 17.3 ps
 -------------------
 
-The bias generator's finger current (0.263 uA, so about 197 uA in a fast unit) is a little above the 190 uA for which the unit was sized, and the 160 ps group's pair weighs 138 ps at tt, so the fine LSB is 17.3 ps at tt, 21.1 ps at slow_cold and 15.1 ps at fast_hot. A master of 44 fingers in place of 38 (MN0) would lower every current by 14% and bring the tt LSB to about 20 ps. It was not made, because every transistor bench would have to run again.
+At the first sizing the bias generator's finger current (0.263 uA, so about 197 uA in a fast unit) was a little above the 190 uA for which the unit was sized, and the 160 ps group's pair weighed 138 ps at tt, so the fine LSB was 17.3 ps at tt, 21.1 ps at slow_cold and 15.1 ps at fast_hot (``signoff sim signoff/rostime.toml model --corner CORNER``, first bias sizing). A master of 44 fingers in place of 38 (MN0) lowers every current by 14%, and the tt LSB came to 19.5 ps (bias_gen.rst, attempt 3). The cell now has 44.
 
 Test intervals against the gain
 -------------------------------
 
-The fine LSB is 19.5 ps at tt, 24.4 ps at slow_cold and 17.2 ps at fast_hot (model bench), because the starving currents are mirrors of the bench's fixed 10 uA while the detector's delay moves with the corner. The first sequence bench took its eight intervals up to 254.5 LSB of a 20 ps step, and with a 17.3 ps LSB its last two conversions both gave 255, so the second did not exceed the first and counted as a failed conversion. Its full-scale fit also took in the saturated code and aimed every try beyond full scale. The eight intervals of the sequence bench now run from 3.5 to 199.5 LSB of a 20 ps step, which stays below full scale at fast_hot, and the full-scale fit leaves out codes 0 and 255. The agreement bench's intervals run from 8.5 to 218.5 LSB of the nominal step, because the coarse LSB at tt is 72.7 ps, 9% short of 80 ps. Offset and gain are corrected in firmware, so a user sees the range shrink at fast_hot to about 4.4 ns in the fine range.
+The fine LSB is 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot (model bench, final check of runtime.rst), because the starving currents are mirrors of the bench's fixed 10 uA while the detector's delay moves with the corner. The first sequence bench took its eight intervals up to 254.5 LSB of a 20 ps step, and with a 17.3 ps LSB (``signoff sim signoff/rostime.toml sequence --corner tt`` on the first bias sizing) its last two conversions both gave 255, so the second did not exceed the first and counted as a failed conversion. Its full-scale fit also took in the saturated code and aimed every try beyond full scale. The eight intervals of the sequence bench now run from 3.5 to 199.5 LSB of a 20 ps step, which stays below full scale at fast_hot, and the full-scale fit leaves out codes 0 and 255. The agreement bench's intervals run from 8.5 to 218.5 LSB of the nominal step, because the coarse LSB at tt is 72.7 ps, 9% short of 80 ps. Offset and gain are corrected in firmware, so a user sees the range shrink at fast_hot to about 4.4 ns in the fine range.
 
 The second decision weighs less
 -------------------------------
 
-Each stage deck of the model bench converts twice: decision a 1 ns after the bench arms the converter from its operating point, and decision b 10 ns after a re-arm. Decision b comes out lighter in every stage, by up to 10 ps in the fine range and 27 ps in the coarse range at tt (stage 2 in both), about 1 to 2% of the weight. Re-arm precharges every timed node at once, and the coupling of 58 units into the bias lines moves them by more than one unit's kick, which the loops take microseconds to restore. In the converter every conversion follows a re-arm 10 ns earlier, so decision b is the converter's own condition. The cause has not been measured on the bias lines themselves, and the model's DNL will have to take the decisions apart.
+Each stage deck of the model bench converts twice (figures from the final check of runtime.rst): decision a 1 ns after the bench arms the converter from its operating point, and decision b 10 ns after a re-arm. Decision b comes out lighter in every stage, by up to 10 ps in the fine range and 27 ps in the coarse range at tt (stage 2 in both), about 1 to 2% of the weight. Re-arm precharges every timed node at once, and the coupling of 58 units into the bias lines moves them by more than one unit's kick, which the loops take microseconds to restore. In the converter every conversion follows a re-arm 10 ns earlier, so decision b is the converter's own condition. The cause has not been measured on the bias lines themselves, and the model's DNL will have to take the decisions apart.

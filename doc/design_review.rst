@@ -61,22 +61,22 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The first converter's coarse-to-fine ratio was 4.42, 5.23 and 4.32 at tt, slow_cold and fast_hot. The two-transition unit departed from 1/I through its bias copy, its starving devices' channel charge and a switch gated by a starved ramp.
      - serious
      - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
-     - Model bench, row fsr_ratio: 3.729, 3.672 and 4.171 at tt, slow_cold and fast_hot. The corner spread (13%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
+     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.729, 3.672 and 4.171 at tt, slow_cold and fast_hot. The corner spread (13%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
    * - M3
      - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
      - serious
      - No equalizers. Every edge into a unit, an arbiter or a multiplexer has the detector's shape, and the multiplexer's outputs copy it.
-     - Model bench, each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 10 ps and stage 1 is 13 to 27 ps light. In the coarse range stage 1 is 84 to 112 ps light and stages 2 to 7 lie within 30 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
+     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 10 ps and stage 1 is 13 to 27 ps light. In the coarse range stage 1 is 84 to 112 ps light and stages 2 to 7 lie within 30 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
    * - M4
      - The fine LSB was 28.7 ps.
      - moderate
      - I_f set from the pair weights, and the 20 ps group's current from the unit's measured t(I).
-     - Model bench: 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
+     - Model bench in the final check (runtime.rst): 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
    * - M5
      - At slow_cold the hold chains were shorter than the arbiter's resolution, and STOP to DONE could not be timed.
      - serious
      - Hold chains of eight stdcell inverters (239, 382 and 168 ps), and D1 to D4 in a 160 ps group, so the STOP path holds 29 fast units in place of 42.
-     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner: STOP to DONE 6.10, 8.97 and 4.53 ns at tt, slow_cold and fast_hot, timed at codes 252, 253 and 252 (rows tconv_fine and tconv_full_scale_code).
+     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner in the final check: STOP to DONE 6.10, 8.97 and 4.53 ns at tt, slow_cold and fast_hot, timed at codes 252, 253 and 252 (rows tconv_fine and tconv_full_scale_code).
    * - M6
      - The whole check took 266 core-minutes.
      - serious
@@ -96,4 +96,4 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - A diode replica could not hold the unit's drain voltage, and a loop that drives vbn had no stability bench.
      - moderate
      - One replica loop a group. A common-gate device holds the replica's drain at 0.7 VDD from a resistor divider, and the line's MIM capacitor is the dominant pole.
-     - bias_loop bench, row bias_loop_stability: at least 85 degrees in both ranges at tt, slow_cold and fast_hot.
+     - bias_loop bench in the final check, row bias_loop_stability: at least 84.9 degrees in both ranges at tt, slow_cold and fast_hot.
