@@ -1,12 +1,23 @@
 * swap stages alone, for the model and msb benches
 * a stage weighs from its multiplexer inputs (ah, bh) to the next stage's
 
-* the next stage loads the lines as in the converter
+* the next stage loads the lines as in the converter: its arbiter and hold
+* pair, where the weight ends at the multiplexer's inputs
 .subckt next_front a b vdd vss
-xn a b ga gb lead lag vdd vss swap_stage
-cla lead vss 4f
-clb lag vss 4f
+xn a b vdd vss next_hold
 .ends next_front
+
+* 10f stands for the multiplexer's inputs: a hold chain rises 0.2 ps apart into
+* the multiplexer and into 10f at tt (scratch run), and both sides carry the same
+.subckt next_hold a b vdd vss
+xarb a b ga gb vdd vss arbiter
+cga ga vss 5f
+cgb gb vss 5f
+xholda a ah vdd vss hold_chain
+xholdb b bh vdd vss hold_chain
+cma ah vss 10f
+cmb bh vss 10f
+.ends next_hold
 
 .subckt fixture_d0 start stop vbn_fast vbn_off vbk rearm_b vdd vss
 xtie hi vdd vss sg13g2_tiehi
