@@ -67,7 +67,22 @@ The model bench's decks print ``meas`` results as ``name = value`` lines, and th
 Time step accuracy
 ------------------
 
-Stage 1's weight in the fine range (a 16-unit line of the first layout of the groups, scratch run at tt) was 1845.7 ps with gear at reltol 1e-4, 1852.6 ps with gear at 1e-5 and 1853.3 ps with the trapezoidal rule at 1e-5. The sign-off setting is therefore about 7 ps light on the longest stage. The trapezoidal rule at 1e-4 ran 30% faster, but on the model bench it gave stage 1 weights 13 ps apart between its two decisions, where gear gives 0.5 ps, so every bench stays on gear at 1e-4.
+The integration method sets most of the simulation time, so it was chosen on scratch runs of the model bench's stage decks (fine range, tt) and of the first 130 ns of the sequence deck. Gear at reltol 1e-5 served as the reference.
+
+=============================================  =================  ================  =========================
+Setting                                         Stage 1, a / b     Stage 6, a / b    Transient iterations
+                                                (ps)               (ps)              (stage 1, stage 6)
+=============================================  =================  ================  =========================
+gear, reltol 1e-5 (reference)                   1247.9 / 1233.4    44.05 / 42.93     13 879, 8 479
+gear, reltol 1e-4                               1244.0 / 1229.6    42.76 / 41.26     6 660, 4 256
+trap, reltol 1e-4                               1245.8 / 1232.1                      4 822
+trap, reltol 1e-4, trtol 10, vntol 1e-4,        1246.2 / 1233.4    42.66 / 42.69     3 998, 2 557
+abstol 1e-10
+=============================================  =================  ================  =========================
+
+The last setting is as close to the reference as gear at 1e-4 and takes 40% fewer iterations, and on the sequence deck it took 9 993 transient iterations where gear took 16 712, with the same code (5) and the first conversion's latency 3 ps apart. Every bench now uses it. A charge tolerance of 1e-16 in place of the default 1e-14 brought gear at 1e-4 to 1248.4 / 1233.9 ps at 2.5 times the iterations, so the time step is set by the charge tolerance on the timed nodes, and looser settings (reltol 2e-4, or chgtol from 2e-14 to 1e-13) moved stage 1 by 5 to 47 ps from the reference.
+
+An earlier comparison, on the first layout of the groups with equalizers, found the trapezoidal rule 13 ps apart between the two decisions of stage 1 where gear was 0.5 ps apart. On the present stages, gear at 1e-4, the reference and the chosen setting all give the second decision 14 ps less (The second decision weighs less, below), so the difference belongs to the circuit.
 
 D1 to D4 in a 160 ps group
 --------------------------
