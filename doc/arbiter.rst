@@ -67,8 +67,8 @@ Measured figures
 
 The bench ``benches/arbiter_char.sp`` drives each request from a PWL source through an
 ``sg13g2_inv_1`` and an inverter of a PMOS 2/0.13 µm and an NMOS 1/0.13 µm, the output
-inverter of a delay unit. Each request is also loaded by an ``sg13g2_inv_1``, whose devices
-are those of the first inverter of its hold chain. Each grant is loaded with the select input of one swap_mux and 5 fF.
+inverter of a delay unit. Each request is also loaded by an ``sg13g2_inv_1``, the first cell
+of its hold chain. Each grant is loaded with the select input of one swap_mux and 5 fF.
 Resolution runs from the later request at vdd/2 to the grant at vdd/2, and the worse of
 the two orders is given. The decision offset is the a-minus-b arrival at which the decision
 flips, found by 13 halvings of a 5 ps interval with ``alterparam`` in the control loop.
