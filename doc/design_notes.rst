@@ -92,7 +92,7 @@ The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and
 Stage 1 light in the coarse range
 ---------------------------------
 
-The model bench at tt gives stage 1 (eight 160 ps pairs) 84 ps (decision a) and 112 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 30 ps of their pairs. At fast_hot the shortfall is 115 to 148 ps, at slow_cold 69 to 84 ps (final check). With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
+The model bench at tt gives stage 1 (eight 160 ps pairs) 85 ps (decision a) and 116 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 34 ps of their pairs. At fast_hot the shortfall is 128 to 147 ps, at slow_cold 94 to 99 ps (final check of runtime.rst). Runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
 
 Fine LSB of 17.3 ps
 -------------------
@@ -102,7 +102,7 @@ At the first sizing the bias generator's finger current (0.263 uA, so about 197 
 Test intervals against the gain
 -------------------------------
 
-The fine LSB is 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot (model bench, final check of runtime.rst), because the starving currents are mirrors of the bench's fixed 10 uA while the detector's delay moves with the corner. The first sequence bench took its eight intervals up to 254.5 LSB of a 20 ps step, and with a 17.3 ps LSB (``signoff sim signoff/rostime.toml sequence --corner tt`` on the first bias sizing) its last two conversions both gave 255, so the second did not exceed the first and counted as a failed conversion. Its full-scale fit also took in the saturated code and aimed every try beyond full scale. The eight intervals of the sequence bench now run from 3.5 to 199.5 LSB of a 20 ps step, which stays below full scale at fast_hot, and the full-scale fit leaves out codes 0 and 255. The agreement bench's intervals run from 8.5 to 218.5 LSB of the nominal step, because the coarse LSB at tt is 72.7 ps, 9% short of 80 ps. Offset and gain are corrected in firmware, so a user sees the range shrink at fast_hot to about 4.4 ns in the fine range.
+The fine LSB is 19.6 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot (model bench, final check of runtime.rst), because the starving currents are mirrors of the bench's fixed 10 uA while the detector's delay moves with the corner. The first sequence bench took its eight intervals up to 254.5 LSB of a 20 ps step, and with a 17.3 ps LSB (``signoff sim signoff/rostime.toml sequence --corner tt`` on the first bias sizing) its last two conversions both gave 255, so the second did not exceed the first and counted as a failed conversion. Its full-scale fit also took in the saturated code and aimed every try beyond full scale. The eight intervals of the sequence bench now run from 3.5 to 199.5 LSB of a 20 ps step, which stays below full scale at fast_hot, and the full-scale fit leaves out codes 0 and 255. The agreement bench's intervals run from 8.5 to 218.5 LSB of the nominal step, because the coarse LSB at tt is 72.7 ps, 9% short of 80 ps. Offset and gain are corrected in firmware, so a user sees the range shrink at fast_hot to about 4.4 ns in the fine range.
 
 The second decision weighs less
 -------------------------------

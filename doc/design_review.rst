@@ -61,32 +61,32 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The first converter's coarse-to-fine ratio was 4.42, 5.23 and 4.32 at tt, slow_cold and fast_hot. The two-transition unit departed from 1/I through its bias copy, its starving devices' channel charge and a switch gated by a starved ramp.
      - serious
      - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
-     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.729, 3.672 and 4.171 at tt, slow_cold and fast_hot. The corner spread (13%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
+     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.721, 3.655 and 4.169 at tt, slow_cold and fast_hot. The corner spread (14%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
    * - M3
      - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
      - serious
      - No equalizers. Every edge into a unit, an arbiter or a multiplexer has the detector's shape, and the multiplexer's outputs copy it.
-     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 10 ps and stage 1 is 13 to 27 ps light. In the coarse range stage 1 is 84 to 112 ps light and stages 2 to 7 lie within 30 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
+     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 10 ps and stage 1 is 15 to 29 ps light. In the coarse range stage 1 is 85 to 116 ps light and stages 2 to 7 lie within 34 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
    * - M4
      - The fine LSB was 28.7 ps.
      - moderate
      - I_f set from the pair weights, and the 20 ps group's current from the unit's measured t(I).
-     - Model bench in the final check (runtime.rst): 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
+     - Model bench in the final check (runtime.rst): 19.6 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
    * - M5
      - At slow_cold the hold chains were shorter than the arbiter's resolution, and STOP to DONE could not be timed.
      - serious
      - Hold chains of eight stdcell inverters (239, 382 and 168 ps), and D1 to D4 in a 160 ps group, so the STOP path holds 29 fast units in place of 42.
-     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner in the final check: STOP to DONE 6.10, 8.97 and 4.53 ns at tt, slow_cold and fast_hot, timed at codes 252, 253 and 252 (rows tconv_fine and tconv_full_scale_code).
+     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner in the final check: STOP to DONE 6.04, 8.89 and 4.52 ns at tt, slow_cold and fast_hot, timed at codes 252, 254 and 252 (rows tconv_fine and tconv_full_scale_code).
    * - M6
      - The whole check took 266 core-minutes.
      - serious
-     - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, and the full-scale conversion is aimed 2 LSB below the fitted full scale.
-     - Run-time page (runtime.rst).
+     - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's hold pair.
+     - Run-time page (runtime.rst): the final check took 140 core-minutes and 71 minutes pinned to two cores, and its longest run 18.4 minutes.
    * - S2
      - The check would not fit two cores in 120 minutes once the trim search, the model's block benches, four faults and the drawn block were added.
      - serious
      - As M6. The weights bench is gone, and the model bench prints fsr_ratio.
-     - Run-time page (runtime.rst). Not met yet: the whole-converter benches and the 30 mismatch samples still cost more than the budget (pending row ci_time).
+     - Run-time page (runtime.rst). The final check fits (140 core-minutes, 71 minutes on two cores), with 10 core-minutes left for the blocks still to come, so those blocks need further cuts (runtime.rst, What is left for the next blocks).
    * - S3
      - One restoring inverter did not give one edge shape, so each stage gained about 5 ps.
      - serious

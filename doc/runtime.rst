@@ -1,62 +1,45 @@
 Run time
 ========
 
-ngspice spends about 13 ms on each Newton iteration of the whole converter (about 1500 PSP devices, most of their cost in the model evaluation), and one period of the sequence bench at tt, with a re-arm, a conversion and the next re-arm, takes about 4300 time points and 16 000 iterations (212 s on one core, scratch run of the sequence deck cut to 130 ns). A conversion takes about 1200 of those time points and each re-arm about 450, because re-arm runs down every line one unit after another (design_notes.rst). Every whole-converter bench therefore costs minutes, and the whole check is dominated by the number of conversions that it simulates.
+ngspice spends about 13 ms on each Newton iteration of the whole converter (about 1500 PSP devices, most of it in the model evaluation), so the time of a check follows the number of iterations on edges. A scratch run of the first 130 ns of the sequence deck at tt, with two conversions and one re-arm, shows where they go. A conversion takes about 1200 accepted time points with gear, a re-arm about 380, because re-arm runs down every line one unit after another (design_notes.rst), and the idle time between them about one point a nanosecond. An msb sample, also with gear, spends about 480 points on each decision and 400 on its re-arm.
 
-Every bench runs at reltol 1e-4 with gear integration and KLU. A scratch comparison on stage 1 found gear at 1e-4 7 ps light against gear at 1e-5 on a 1.85 ns weight, and the trapezoidal rule 30% faster but with weights 13 ps apart between the two decisions (design_notes.rst, Time step accuracy).
+Every bench runs with the trapezoidal rule at reltol 1e-4, trtol 10, vntol 1e-4 and abstol 1e-10, with KLU (``signoff/rostime.toml``). On the 130 ns slice it took 9 993 transient iterations where gear at reltol 1e-4 took 16 712, with the same code. Its weights lie as close to a gear reference at reltol 1e-5 as gear at 1e-4 did (design_notes.rst, Time step accuracy).
 
 What was cut
 ------------
 
-- The weights bench is gone. The model bench (``benches/model.py``) simulates each stage in its own small deck, both ranges in one run, so no deck carries the devices of the other stages while its edges run.
-- The swap multiplexer's parallel output devices are merged into single devices with fingers (swap_mux.rst), the equalizers are gone, and the stage fixtures of the model and msb benches drive each stage through a kit buffer in place of a delay unit.
+- The trapezoidal rule with the floors above, 40% fewer iterations on every transient.
+- The stage fixtures of the model and msb benches end at the next stage's hold pair. The next stage's multiplexer is replaced by 10 fF on each hold output, its input load on a rising edge (a hold chain rises 0.2 ps apart into the multiplexer and into 10 fF, scratch run at tt). The stage weight still ends at the next multiplexer's inputs.
+- The weights bench is gone. The model bench (``benches/model.py``) simulates each stage in its own small deck, both ranges in one run.
+- The swap multiplexer's parallel output devices are merged into single devices with fingers (swap_mux.rst), the equalizers are gone, and the stage fixtures drive each stage through a kit buffer in place of a delay unit.
 - D1 to D4 use the 160 ps group, so the converter has 58 delay units in place of 84.
-- The sequence bench aims its full-scale conversion 2 LSB below the line fitted to its unsaturated codes, and one try served at every corner (codes 252, 253 and 252).
+- The sequence bench aims its full-scale conversion 2 LSB below the line fitted to its unsaturated codes, and one try served at every corner (codes 252, 254 and 252).
 - The whole-converter benches save only the nodes that their post scripts read.
-
-Runs while designing
---------------------
-
-Wall times of single runs on this machine's 8 cores with seven to ten simulations running at once, so each run had about one core:
-
-=========================== ================ ===================
-Bench                        Runs in a check  Minutes a run
-=========================== ================ ===================
-sequence                    3 corners        19 to 24
-agreement                   2 ranges         19
-model                       3 corners        4.6 to 5.0
-msb                         30 samples       about 1.8 (CPU)
-bias_loop                   3 corners        0.2
-=========================== ================ ===================
 
 Whole check
 -----------
 
-The final check was one ``.ci/run`` in a clean clone with an empty HOME, pinned to two cores with ``taskset -c 0,1``.
-
-It exited 0 with SIGNOFF OPEN and 122 tests passed, in 117 minutes (1:57:07) of wall time and 229 core-minutes (``/usr/bin/time``: 13 755 s user, 31 s system). Each run had one of the two cores, so its wall time is its CPU time:
+The final check was one ``.ci/run`` in a clean clone (commit 9abf4dd) with an empty HOME, pinned to two cores with ``taskset -c 6,7`` while the other cores ran design simulations. It exited 0 with SIGNOFF OPEN and 125 tests passed, in 71 minutes (1:11:20) of wall time and 140 core-minutes (``/usr/bin/time``: 8 388 s user, 23 s system). The later commits change only doc/. Each run had one of the two cores, so its wall time is its CPU time, taken from the files of its run folder:
 
 =========================== ================ =============== ===============
 Bench                        Runs             Core-minutes    Longest run
 =========================== ================ =============== ===============
-sequence                    3 corners        87.3            33.3
-msb                         30 samples       78.6            3.2
-agreement                   2 ranges         47.2            24.6
-model                       3 corners        16.2            6.1
-bias_loop                   3 corners        0.5             0.2
+sequence                    3 corners        53.5            18.4
+msb                         30 samples       44.4            1.8
+agreement                   2 ranges         29.0            15.6
+model                       3 corners        12.9            4.7
+bias_loop                   3 corners        0.4             0.1
 build and pytest            once             under 1
-total                                        229
+total                                        140
 =========================== ================ =============== ===============
 
-The check misses its budget: 229 core-minutes against 150, 117 minutes on two cores against 100, and two sequence runs over 25 minutes. On a machine with only two cores it would come within 3 minutes of CI's 120-minute limit before any install step, so it stands on the pending list as ``ci_time``. A whole check on all eight cores was not timed.
+The previous whole check, with gear and the full next stage in the fixtures, took 229 core-minutes and 117 minutes on two cores (sequence 87.3, msb 78.6, agreement 47.2, model 16.2). Every run now stays under 25 minutes.
 
-The design runs above were faster per run (19 to 24 minutes for a sequence) than the runs of the pinned check (22 to 33 minutes) with the same decks. The cause was not looked into.
+What is left for the next blocks
+--------------------------------
 
-Where the time goes
--------------------
+The check leaves 10 core-minutes under the 150 allowed. The D1 trim adds one transient of stage 1 to each msb sample, about 9 core-minutes if it costs a fifth of a sample. The model's offsets and .noise add short runs, the drawn stage adds its own configuration and its parasitics to the whole-converter runs, and each planted fault repeats a bench. The faults on the model bench therefore need to run at one corner, and the check needs further cuts before those blocks land. Two were measured and not taken:
 
-The three sequence runs and the two agreement runs simulate the whole converter, and together they take about three fifths of the check. The 30 samples of the msb bench take most of the rest. Three changes would cut the check below its budget, and each changes the design or a bench that a later step also changes, so none was made here:
-
-- Re-arm that resets every unit at once. A re-arm device that wins over the fast starving current at slow_cold, or a reset of the detector's first node, would make re-arm one simultaneous event in place of a wave down each line, which would save about a quarter of every whole-converter run.
-- A hold chain of fewer stages. The two chains of each stage are 16 kit inverters, about 15% of the converter's devices, and every device is evaluated at every time point.
-- A lighter msb fixture. The stage set carries seven next stages as loads. The D1 trim's search will add a transient of stage 1 a sample, so the fixture should be sized together with it.
+- Re-arm at once. An NMOS of 2u/0.13u from each unit's output to ground, gated by ``rearm``, ends the ripple: two eight-unit lines (fast and 160 ps group) re-armed in 0.27 ns in place of 1.50 ns at tt and in 0.40 ns in place of 2.68 ns at slow_cold, and their transients took 12%, 13% and 5% fewer iterations at tt, slow_cold and fast_hot (scratch runs). It adds a port to every unit and 58 devices, and 2.2 to 5.8 ps to each fast unit. A series NMOS under the switch, gated by ``rearm_b``, also ended the ripple but took 36% to 60% off the eight-pair weight by charge sharing.
+- A hold chain of four inverters halved the chains' devices and took 5% to 19% off the sequence runs, but it drew 52 uW more at tt while the converter re-arms, so the eight kit cells stay (swap_mux.rst).
+- A looser time step does not pay. Against trtol 10, trtol 15 made stage 1 6 to 9 ps lighter and trtol 20 made stage 6 5 ps lighter, for 14% and 25% fewer iterations.

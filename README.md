@@ -16,17 +16,17 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 ## Results
 
-Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-21 (`.ci/run` on a clean clone, which runs `signoff run signoff/rostime.toml`), on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
+Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-21 (`.ci/run` on a clean clone of commit 9abf4dd, which runs `signoff run signoff/rostime.toml`), on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| fsr_ratio | 3.8 to 4.2 | 3.729 / 3.672 / 4.171 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 13% over the corners |
-| tconv_fine | at most 10 ns | 6.10 / 8.97 / 4.53 ns | sequence, tt / slow_cold / fast_hot | met |
+| fsr_ratio | 3.8 to 4.2 | 3.721 / 3.655 / 4.169 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 13% over the corners |
+| tconv_fine | at most 10 ns | 6.04 / 8.89 / 4.52 ns | sequence, tt / slow_cold / fast_hot | met |
 | dnl_fine | at most 0.5 LSB | not built | model | pending |
 | inl_fine | at most 1.0 LSB | not built | model | pending |
-| msb_sigma | at most 0.2 LSB | 1.97 LSB untrimmed (mean 126.5) | msb, 30 seeds at tt | pending: the D1 trim is not built yet |
+| msb_sigma | at most 0.2 LSB | 1.81 LSB untrimmed (mean 126.3) | msb, 30 seeds at tt | pending: the D1 trim is not built yet |
 | noise_fine | at most 0.3 LSB | not built | model | pending |
-| power | at most 300 uW | 221.4 uW | sequence, tt | met |
+| power | at most 300 uW | 221.5 uW | sequence, tt | met |
 | agreement | at most 1 LSB | not built | agreement and model | pending: needs the model |
 | function_typ | 0 failures | 0 (fine), 0 (coarse) | agreement, tt | met |
 | function_corners | 0 failures | 0 / 0 / 0 | sequence, tt / slow_cold / fast_hot | met |
@@ -39,9 +39,9 @@ Every row of the specification, with its limit. A figure names the bench and the
 | dnl_fine_stretch (stretch) | at most 0.3 LSB | not built | model | printed only |
 | noise_coarse (stretch) | at most 0.15 LSB | not built | model | printed only |
 
-The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale. It reads 252, 253 and 252 at tt, slow_cold and fast_hot.
+The project adds one row of its own, tconv_full_scale_code, which holds the conversion timed for tconv_fine between codes 230 and 254, so that the time is never taken beyond this corner's full scale. It reads 252, 254 and 252 at tt, slow_cold and fast_hot.
 
-The fine LSB, from the sum of the stage weights on the model bench, is 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, and the coarse LSB 72.9, 89.8 and 71.7 ps. D0 sets the offset at 125.1, 126.6 and 128.4 LSB in the fine range (nominal 128). Offset and gain are meant to be corrected in firmware, and they are reported here before trim. The converter draws 221.4 uW at 10 MS/s at tt.
+The fine LSB, from the sum of the stage weights on the model bench, is 19.6 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, and the coarse LSB 72.9, 89.4 and 71.7 ps. D0 sets the offset at 124.9, 126.9 and 128.3 LSB in the fine range (nominal 128). Offset and gain are meant to be corrected in firmware, and they are reported here before trim. The converter draws 221.5 uW at 10 MS/s at tt.
 
 ## Tools
 
@@ -51,7 +51,7 @@ Sign-off is the `signoff` command, which is installed on the machine and is not 
 
 ## Use
 
-Run the converter at typical and print its codes (20 to 35 minutes on one core):
+Run the converter at typical and print its codes (about 17 minutes on one core):
 
 ```
 make sim
@@ -63,7 +63,7 @@ Run the whole check, as CI does: build everything, run `signoff run` on every co
 make check
 ```
 
-`.ci/run` installs what the check needs and calls `make check`. The whole check takes about 230 core-minutes, 117 minutes on two cores (doc/runtime.rst).
+`.ci/run` installs what the check needs and calls `make check`. The whole check takes about 140 core-minutes, 71 minutes on two cores (doc/runtime.rst).
 
 ## Contents
 
