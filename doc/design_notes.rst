@@ -108,3 +108,8 @@ The second decision weighs less
 -------------------------------
 
 Each stage deck of the model bench converts twice (figures from the final check of runtime.rst): decision a 1 ns after the bench arms the converter from its operating point, and decision b 10 ns after a re-arm. Decision b comes out lighter in every stage, by up to 10 ps in the fine range and 27 ps in the coarse range at tt (stage 2 in both), about 1 to 2% of the weight. Re-arm precharges every timed node at once, and the coupling of 58 units into the bias lines moves them by more than one unit's kick, which the loops take microseconds to restore. In the converter every conversion follows a re-arm 10 ns earlier, so decision b is the converter's own condition. The cause has not been measured on the bias lines themselves, and the model's DNL will have to take the decisions apart.
+
+Gain spread over mismatch
+-------------------------
+
+Over the 30 seeds of the msb bench in the final check (runtime.rst), stage 1 weighed 1222 ps on average with a sigma of 117 ps (937 to 1466 ps), and the sum of the seven stage weights moved with it, while msb_lsb, their ratio, spread by 1.81 LSB. Every current of a die therefore moves together by about 10%, which points at the bias generator's master and replica devices. The bias generator's mismatch was not simulated alone. The spread is a gain error of each die, which firmware corrects with the offset.
