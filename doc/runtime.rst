@@ -19,7 +19,7 @@ What was cut
 Whole check
 -----------
 
-The final check was one ``.ci/run`` in a clean clone (commit 9abf4dd) with an empty HOME, pinned to two cores with ``taskset -c 6,7`` while the other cores ran design simulations. It exited 0 with SIGNOFF OPEN and 125 tests passed, in 71 minutes (1:11:20) of wall time and 140 core-minutes (``/usr/bin/time``: 8 388 s user, 23 s system). The later commits change only doc/. Each run had one of the two cores, so its wall time is its CPU time, taken from the files of its run folder:
+The final check was one ``.ci/run`` in a clean clone (commit 9abf4dd) with an empty HOME, pinned to two cores with ``taskset -c 6,7`` while the other cores ran design simulations. It exited 0 with SIGNOFF OPEN and 125 tests passed, in 71 minutes (1:11:20) of wall time and 140 core-minutes (``/usr/bin/time``: 8 388 s user, 23 s system). The later commits change only doc/, the README and the pending list. A second ``.ci/run`` of those commits (c4958d0) on a clean clone with an empty HOME, on all eight cores, gave the same figures in 26 minutes and 132 core-minutes. In the pinned check each run had one of the two cores, so its wall time is its CPU time, taken from the files of its run folder:
 
 =========================== ================ =============== ===============
 Bench                        Runs             Core-minutes    Longest run
