@@ -20,7 +20,7 @@ Every row of the specification, with its limit. A figure names the bench and the
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| fsr_ratio | 3.8 to 4.2 | 3.721 / 3.655 / 4.169 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 13% over the corners |
+| fsr_ratio | 3.8 to 4.2 | 3.721 / 3.655 / 4.169 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by 14% over the corners |
 | tconv_fine | at most 10 ns | 6.04 / 8.89 / 4.52 ns | sequence, tt / slow_cold / fast_hot | met |
 | dnl_fine | at most 0.5 LSB | not built | model | pending |
 | inl_fine | at most 1.0 LSB | not built | model | pending |
