@@ -81,12 +81,12 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The whole check took 266 core-minutes.
      - serious
      - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's hold pair.
-     - Run-time page (runtime.rst): the final check took 140 core-minutes and 71 minutes pinned to two cores, and its longest run 18.4 minutes.
+     - Run-time page (runtime.rst): the final check took 124 core-minutes and 63 minutes pinned to two cores, and its longest run 15.9 minutes.
    * - S2
      - The check would not fit two cores in 120 minutes once the trim search, the model's block benches, four faults and the drawn block were added.
      - serious
      - As M6. The weights bench is gone, and the model bench prints fsr_ratio.
-     - Run-time page (runtime.rst). The final check fits (140 core-minutes, 71 minutes on two cores), with 10 core-minutes left for the blocks still to come, so those blocks need further cuts (runtime.rst, What is left for the next blocks).
+     - Run-time page (runtime.rst). The final check fits (124 core-minutes, 63 minutes on two cores), with 26 core-minutes left for the blocks still to come, so those blocks need further cuts (runtime.rst, What is left for the next blocks).
    * - S3
      - One restoring inverter did not give one edge shape, so each stage gained about 5 ps.
      - serious

@@ -19,26 +19,26 @@ What was cut
 Whole check
 -----------
 
-The final check was one ``.ci/run`` in a clean clone (commit 9abf4dd) with an empty HOME, pinned to two cores with ``taskset -c 6,7`` while the other cores ran design simulations. It exited 0 with SIGNOFF OPEN and 125 tests passed, in 71 minutes (1:11:20) of wall time and 140 core-minutes (``/usr/bin/time``: 8 388 s user, 23 s system). The later commits change only doc/, the README and the pending list. A second ``.ci/run`` of those commits (c4958d0) on a clean clone with an empty HOME, on all eight cores, gave the same figures in 26 minutes and 132 core-minutes. In the pinned check each run had one of the two cores, so its wall time is its CPU time, taken from the files of its run folder:
+The final check was one ``.ci/run`` in a clean clone (commit 61ac868) with an empty HOME, pinned to two cores with ``taskset -c 0,1`` while the other cores stayed idle. It exited 0 with SIGNOFF OPEN and 125 tests passed, in 63 minutes (1:03:05) of wall time and 124 core-minutes (``/usr/bin/time``: 7 438 s user, 21 s system). Each run had one of the two cores, so its wall time is its CPU time, taken from the files of its run folder:
 
 =========================== ================ =============== ===============
 Bench                        Runs             Core-minutes    Longest run
 =========================== ================ =============== ===============
-sequence                    3 corners        53.5            18.4
-msb                         30 samples       44.4            1.8
-agreement                   2 ranges         29.0            15.6
-model                       3 corners        12.9            4.7
-bias_loop                   3 corners        0.4             0.1
+sequence                    3 corners        47.0            15.9
+msb                         30 samples       45.6            1.9
+agreement                   2 ranges         22.3            12.0
+model                       3 corners        9.0             3.1
+bias_loop                   3 corners        0.3             0.1
 build and pytest            once             under 1
-total                                        140
+total                                        124
 =========================== ================ =============== ===============
 
-The previous whole check, with gear and the full next stage in the fixtures, took 229 core-minutes and 117 minutes on two cores (sequence 87.3, msb 78.6, agreement 47.2, model 16.2). Every run now stays under 25 minutes.
+The same circuit and benches at commit 9abf4dd, pinned with ``taskset -c 6,7`` while design simulations ran on the other six cores, took 71 minutes and 140 core-minutes, and on all eight cores (commit c4958d0) 26 minutes and 132 core-minutes. All three gave the same figures. The previous whole check, with gear and the full next stage in the fixtures, took 229 core-minutes and 117 minutes on two cores (sequence 87.3, msb 78.6, agreement 47.2, model 16.2). Every run now stays under 25 minutes.
 
 What is left for the next blocks
 --------------------------------
 
-The check leaves 10 core-minutes under the 150 allowed. The D1 trim adds one transient of stage 1 to each msb sample, about 9 core-minutes if it costs a fifth of a sample. The model's offsets and .noise add short runs, the drawn stage adds its own configuration and its parasitics to the whole-converter runs, and each planted fault repeats a bench. The faults on the model bench therefore need to run at one corner, and the check needs further cuts before those blocks land. Two were measured and not taken:
+The check leaves 26 core-minutes under the 150 allowed, or 10 on a busier machine. The D1 trim adds one transient of stage 1 to each msb sample, about 9 core-minutes if it costs a fifth of a sample. The model's offsets and .noise add short runs, the drawn stage adds its own configuration and its parasitics to the whole-converter runs, and each planted fault repeats a bench. The faults on the model bench therefore need to run at one corner, and the check needs further cuts before those blocks land. Two were measured and not taken:
 
 - Re-arm at once. An NMOS of 2u/0.13u from each unit's output to ground, gated by ``rearm``, ends the ripple: two eight-unit lines (fast and 160 ps group) re-armed in 0.27 ns in place of 1.50 ns at tt and in 0.40 ns in place of 2.68 ns at slow_cold, and their transients took 12%, 13% and 5% fewer iterations at tt, slow_cold and fast_hot (scratch runs). It adds a port to every unit and 58 devices, and 2.2 to 5.8 ps to each fast unit. A series NMOS under the switch, gated by ``rearm_b``, also ended the ripple but took 36% to 60% off the eight-pair weight by charge sharing.
 - A hold chain of four inverters halved the chains' devices and took 5% to 19% off the sequence runs, but it drew 52 uW more at tt while the converter re-arms, so the eight kit cells stay (swap_mux.rst).

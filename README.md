@@ -16,7 +16,7 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 ## Results
 
-Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-21 (`.ci/run` on a clean clone of commit 9abf4dd, which runs `signoff run signoff/rostime.toml`), on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
+Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-21 (`.ci/run` on a clean clone of commit 61ac868, which runs `signoff run signoff/rostime.toml`), on the schematic. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list. The lsb_stage is not drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ Run the whole check, as CI does: build everything, run `signoff run` on every co
 make check
 ```
 
-`.ci/run` installs what the check needs and calls `make check`. The whole check takes about 140 core-minutes, 71 minutes on two cores (doc/runtime.rst).
+`.ci/run` installs what the check needs and calls `make check`. The whole check takes about 125 to 140 core-minutes, 63 to 71 minutes on two cores (doc/runtime.rst).
 
 ## Contents
 
