@@ -21,7 +21,7 @@ START = 2e-9
 FIXTURES = {1: ("fixture_8", "vbn_160", 8), 2: ("fixture_4", "vbn_160", 4), 3: ("fixture_2", "vbn_160", 2),
             4: ("fixture_1", "vbn_160", 1), 5: ("fixture_1", "vbn_80", 1), 6: ("fixture_2", "vbn_20", 2),
             7: ("fixture_lsb", "vbn_20", 1)}
-MUX_INPUTS = {k: ("xf.xs.xstage" if k == 7 else "xf.xs") for k in FIXTURES}
+MUX_INPUTS = {k: "xf.xs" for k in FIXTURES}
 
 SUPPLY = """vip vdd_ip 0 {vdd}
 vdrv vdd_drv 0 {vdd}

@@ -41,16 +41,12 @@ save vdd_ip a b
 + xset.xf4.xs.ah xset.xf4.xs.bh xset.xf4.xnext.xn.ah xset.xf4.xnext.xn.bh
 + xset.xf5.xs.ah xset.xf5.xs.bh xset.xf5.xnext.xn.ah xset.xf5.xnext.xn.bh
 + xset.xf6.xs.ah xset.xf6.xs.bh xset.xf6.xnext.xn.ah xset.xf6.xnext.xn.bh
-+ xset.xf7.xs.xstage.ah xset.xf7.xs.xstage.bh xset.xf7.xnext.xn.ah xset.xf7.xnext.xn.bh
++ xset.xf7.xs.ah xset.xf7.xs.bh xset.xf7.xnext.xn.ah xset.xf7.xnext.xn.bh
 tran 20p 28n 0 1n
 let half = v(vdd_ip)[0]/2
 let total = 0
 foreach k 1 2 3 4 5 6 7
-  if $k eq 7
-    set here = "xset.xf7.xs.xstage"
-  else
-    set here = "xset.xf{$k}.xs"
-  end
+  set here = "xset.xf{$k}.xs"
   set next = "xset.xf{$k}.xnext.xn"
   set sah = "{$here}.ah"
   set sbh = "{$here}.bh"

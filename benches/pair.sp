@@ -35,7 +35,7 @@ xdi1 in in_n vdd_drv 0 sg13g2_inv_4
 
 * three units of each group in a row, the middle one is timed
 .subckt unit in out vbn vbk rearm_b vdd vss
-x1 in out vbn vbk rearm_b vdd vss delay_unit
+x1 in out x vbn vbk rearm_b vdd vss delay_unit
 cwire out vss 2f
 .ends
 

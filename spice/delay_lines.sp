@@ -2,7 +2,7 @@
 
 * one unit with its estimated wire load
 .subckt line1 in out vbn vbk rearm_b vdd vss
-x1 in out vbn vbk rearm_b vdd vss delay_unit
+x1 in out x vbn vbk rearm_b vdd vss delay_unit
 cwire out vss 2f
 .ends line1
 

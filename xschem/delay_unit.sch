@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -260 0 0 {name=p2 lab=out}
+C {iopin.sym} -300 -20 0 0 {name=p8 lab=x}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -300 -180 0 0 {name=p4 lab=vbk}
 C {ipin.sym} -300 -140 0 0 {name=p5 lab=rearm_b}
