@@ -18,7 +18,7 @@ REARM = 12e-9
 START = 2e-9
 
 # fixture, slow group, units on each line
-FIXTURES = {1: ("fixture_8", "vbn_160", 8), 2: ("fixture_4", "vbn_160", 4), 3: ("fixture_2", "vbn_160", 2),
+FIXTURES = {1: ("fixture_d1", "vbn_160", 8), 2: ("fixture_4", "vbn_160", 4), 3: ("fixture_2", "vbn_160", 2),
             4: ("fixture_1", "vbn_160", 1), 5: ("fixture_1", "vbn_80", 1), 6: ("fixture_2", "vbn_20", 2),
             7: ("fixture_lsb", "vbn_20", 1)}
 MUX_INPUTS = {k: "xf.xs" for k in FIXTURES}
@@ -82,7 +82,8 @@ def stage_deck(k):
                  "let wb = ((na2 - sb2) - (nb2 - sa2))*1e12",
                  f'echo "figure w{k}_a_RANGE_ps = $&wa"',
                  f'echo "figure w{k}_b_RANGE_ps = $&wb"']
-    body = [f"xf a b vbn_fast {group} vbk rearm_b vdd_ip 0 {fixture}"]
+    trim = " 0 0 0 0 0 vdd_drv" if k == 1 else ""
+    body = [f"xf a b vbn_fast {group} vbk rearm_b{trim} vdd_ip 0 {fixture}"]
     return deck(f"stage {k} alone, both decisions, fine and coarse range", units, body, nodes.values(), measures)
 
 

@@ -1,11 +1,13 @@
-* msb: swap stages 1 to 7 alone, fine range, MSB weight in LSB
+* msb: swap stages 1 to 7 alone, fine range, MSB weight in LSB before and after the D1 trim
 .include $ROOT/spice/delay_lines.sp
 .include $ROOT/spice/swap_stage.sp
 .include $ROOT/spice/lsb_stage.sp
 .include $ROOT/benches/stages.inc
 
-.param t0=2n trearm=12n lead=500p
-.param window=6n
+* each decision starts armed from the operating point, so no re-arm is simulated
+.param t0=2n lead=500p first=0
+* stages 2 to 7 get no edges while stage 1 runs again at its trim code
+.param code=32 others=1
 
 vip vdd_ip 0 {vdd}
 vdrv vdd_drv 0 {vdd}
@@ -15,26 +17,36 @@ xdc0 coarse_n coarse_src vdd_drv 0 sg13g2_inv_1
 xdc1 coarse coarse_n vdd_drv 0 sg13g2_inv_1
 xbias iref coarse vbn_fast vbn_off vbn_160 vbn_80 vbn_20 vbk vdd_ip 0 bias_gen
 
-* a leads, re-arm, then b leads
-va a_src 0 pwl(0 0 {t0} 0 {t0+50p} {vdd} {t0+window} {vdd} {t0+window+50p} 0
-+ {t0+window+trearm+lead} 0 {t0+window+trearm+lead+50p} {vdd})
-vb b_src 0 pwl(0 0 {t0+lead} 0 {t0+lead+50p} {vdd} {t0+window} {vdd} {t0+window+50p} 0
-+ {t0+window+trearm} 0 {t0+window+trearm+50p} {vdd})
-* armed (rearm_b high) 1 ns before the first decision and 2 ns before the second
-varm arm_src 0 pwl(0 0 {t0-1n} 0 {t0-1n+50p} {vdd} {t0+window} {vdd} {t0+window+50p} 0
-+ {t0+window+trearm-2n} 0 {t0+window+trearm-2n+50p} {vdd})
+* first = 0: a leads, first = 1: b leads
+va a_src 0 pwl(0 0 {t0+lead*first} 0 {t0+lead*first+50p} {vdd})
+vb b_src 0 pwl(0 0 {t0+lead*(1-first)} 0 {t0+lead*(1-first)+50p} {vdd})
+varm arm_src 0 pwl(0 0 {t0-1n} 0 {t0-1n+50p} {vdd})
 xda0 a_n a_src vdd_drv 0 sg13g2_inv_1
-xda1 a a_n vdd_drv 0 sg13g2_inv_2
+xda1 a1 a_n vdd_drv 0 sg13g2_inv_2
 xdb0 b_n b_src vdd_drv 0 sg13g2_inv_1
-xdb1 b b_n vdd_drv 0 sg13g2_inv_2
+xdb1 b1 b_n vdd_drv 0 sg13g2_inv_2
+ea a_rest 0 a_src 0 {others}
+eb b_rest 0 b_src 0 {others}
+xdra0 ar_n a_rest vdd_drv 0 sg13g2_inv_1
+xdra1 a ar_n vdd_drv 0 sg13g2_inv_2
+xdrb0 br_n b_rest vdd_drv 0 sg13g2_inv_1
+xdrb1 b br_n vdd_drv 0 sg13g2_inv_2
 xdr0 arm_n arm_src vdd_drv 0 sg13g2_inv_2
 xdr1 rearm_b arm_n vdd_drv 0 sg13g2_inv_8
 crw rearm_b 0 40f
 
-xset a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b vdd_ip 0 stage_set
+* the trim register
+vt0 trim0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vt1 trim1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 trim2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 trim3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vt5 trim5 0 {vdd*floor(code/32)}
+
+xset a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd_ip 0 stage_set
 
 .control
-save vdd_ip a b
+save vdd_ip
 + xset.xf1.xs.ah xset.xf1.xs.bh xset.xf1.xnext.xn.ah xset.xf1.xnext.xn.bh
 + xset.xf2.xs.ah xset.xf2.xs.bh xset.xf2.xnext.xn.ah xset.xf2.xnext.xn.bh
 + xset.xf3.xs.ah xset.xf3.xs.bh xset.xf3.xnext.xn.ah xset.xf3.xnext.xn.bh
@@ -42,30 +54,73 @@ save vdd_ip a b
 + xset.xf5.xs.ah xset.xf5.xs.bh xset.xf5.xnext.xn.ah xset.xf5.xnext.xn.bh
 + xset.xf6.xs.ah xset.xf6.xs.bh xset.xf6.xnext.xn.ah xset.xf6.xnext.xn.bh
 + xset.xf7.xs.ah xset.xf7.xs.bh xset.xf7.xnext.xn.ah xset.xf7.xnext.xn.bh
-tran 20p 28n 0 1n
-let half = v(vdd_ip)[0]/2
+
+* every stage at code 32, each decision in its own run
+set runs = ( )
+foreach lead_b 0 1
+  if $lead_b = 1
+    alterparam first=1
+    reset
+  end
+  tran 20p 8n 0 1n
+  set runs = ( $runs $curplot )
+  let half = v(vdd_ip)[0]/2
+  foreach k 1 2 3 4 5 6 7
+    set here = "xset.xf{$k}.xs"
+    set next = "xset.xf{$k}.xnext.xn"
+    meas tran sa when v({$here}.ah)=$&half rise=1
+    meas tran sb when v({$here}.bh)=$&half rise=1
+    meas tran na when v({$next}.ah)=$&half rise=1
+    meas tran nb when v({$next}.bh)=$&half rise=1
+    if $lead_b = 0
+      let w$k = ((na - sa) - (nb - sb))*1e12
+    else
+      let w$k = ((na - sb) - (nb - sa))*1e12
+    end
+  end
+end
 let total = 0
 foreach k 1 2 3 4 5 6 7
-  set here = "xset.xf{$k}.xs"
-  set next = "xset.xf{$k}.xnext.xn"
-  set sah = "{$here}.ah"
-  set sbh = "{$here}.bh"
-  set nah = "{$next}.ah"
-  set nbh = "{$next}.bh"
-  meas tran sa1 when v($sah)=$&half rise=1
-  meas tran sb1 when v($sbh)=$&half rise=1
-  meas tran na1 when v($nah)=$&half rise=1
-  meas tran nb1 when v($nbh)=$&half rise=1
-  meas tran sa2 when v($sah)=$&half rise=2
-  meas tran sb2 when v($sbh)=$&half rise=2
-  meas tran na2 when v($nah)=$&half rise=2
-  meas tran nb2 when v($nbh)=$&half rise=2
-  let w$k = (((na1 - sa1) - (nb1 - sb1)) + ((na2 - sb2) - (nb2 - sa2)))*0.5e12
+  let w$k = ($runs[1].w$k + $runs[2].w$k)/2
   let total = total + w$k
 end
-let msb_lsb = 254*w1/total
-echo "d1_ps = $&w1"
+let msb_untrimmed = 254*w1/total
+echo "d1_untrimmed_ps = $&w1"
 echo "sum_ps = $&total"
+echo "msb_untrimmed_lsb = $&msb_untrimmed"
+
+* trim search: one step adds step to D1, in units of the sum over 254, and moves msb_lsb by 126/254 of it
+let step = 0.626
+let code = floor(32 + 254*(128 - msb_untrimmed)/(126*step) + 0.5)
+if code > 63
+  let code = 63
+end
+if code < 0
+  let code = 0
+end
+* each run makes a new plot, so the figures carry over as variables
+set trim = "$&code"
+set sum_ps = "$&total"
+set d1_untrimmed = "$&w1"
+let w1_a = $runs[1].w1
+set d1_a_untrimmed = "$&w1_a"
+
+* stage 1 alone at the trim code, a leading: the trim changes a line, and either decision
+* runs its leading edge down the same slow line, so both decisions move alike
+alterparam code=$trim
+alterparam others=0
+alterparam first=0
+reset
+tran 20p 8n 0 1n
+let half = v(vdd_ip)[0]/2
+meas tran sa when v(xset.xf1.xs.ah)=$&half rise=1
+meas tran sb when v(xset.xf1.xs.bh)=$&half rise=1
+meas tran na when v(xset.xf1.xnext.xn.ah)=$&half rise=1
+meas tran nb when v(xset.xf1.xnext.xn.bh)=$&half rise=1
+let w1_trimmed = $d1_untrimmed + ((na - sa) - (nb - sb))*1e12 - $d1_a_untrimmed
+let msb_lsb = 254*w1_trimmed/($sum_ps - $d1_untrimmed + w1_trimmed)
+echo "trim_code = $trim"
+echo "d1_ps = $&w1_trimmed"
 echo "msb_lsb = $&msb_lsb"
 .endc
 .end

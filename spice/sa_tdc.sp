@@ -1,6 +1,6 @@
 * rostime: 8-bit feedforward successive-approximation TDC, one set of delay lines
 
-.subckt sa_tdc start stop rearm coarse iref code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss
+.subckt sa_tdc start stop rearm coarse trim0 trim1 trim2 trim3 trim4 trim5 iref code0 code1 code2 code3 code4 code5 code6 code7 done vdd vss
 
 * re-arm: the latches and every unit's precharge device
 xrinv rearm_b rearm vdd vss sg13g2_inv_8
@@ -26,8 +26,9 @@ xd0s start_q a1 vbn_off vbk rearm_b vdd vss line10
 xd0f stop_q b1 vbn_fast vbk rearm_b vdd vss line10
 
 xs1 a1 b1 ga1 gb1 lead1 lag1 vdd vss swap_stage
-xd1s lead1 a2 vbn_160 vbk rearm_b vdd vss line8
-xd1f lag1 b2 vbn_fast vbk rearm_b vdd vss line8
+xd1s lead1 a2 d1s_x vbn_160 vbk rearm_b vdd vss line8_trim
+xd1f lag1 b2 d1f_x vbn_fast vbk rearm_b vdd vss line8_trim
+xtrim d1s_x d1f_x trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_bank
 
 xs2 a2 b2 ga2 gb2 lead2 lag2 vdd vss swap_stage
 xd2s lead2 a3 vbn_160 vbk rearm_b vdd vss line4
