@@ -1,4 +1,4 @@
-lsb_stage: the drawn stage 7 alone, fine range, D7 weight of each decision
+lsb_stage: the drawn stage 7 alone, D7 weight of each decision in the fine and the coarse range
 .include $ROOT/build/xschem/arbiter.spice
 .include $ROOT/spice/swap_stage.sp
 .include $ROOT/benches/stages.inc
@@ -58,5 +58,23 @@ let d7_a = ((na1 - sa1) - (nb1 - sb1))*1e12
 let d7_b = ((na2 - sb2) - (nb2 - sa2))*1e12
 echo "d7_a_ps = $&d7_a"
 echo "d7_b_ps = $&d7_b"
+
+* coarse range: every group current divided by 4, the keeper unchanged
+alterparam ifast=45u
+reset
+tran 10p 13n
+let half = v(vdd)[0]/2
+meas tran sa1 when v(xf.xs.ah)=$&half rise=1
+meas tran sb1 when v(xf.xs.bh)=$&half rise=1
+meas tran na1 when v(xf.xnext.xn.ah)=$&half rise=1
+meas tran nb1 when v(xf.xnext.xn.bh)=$&half rise=1
+meas tran sa2 when v(xf.xs.ah)=$&half rise=2
+meas tran sb2 when v(xf.xs.bh)=$&half rise=2
+meas tran na2 when v(xf.xnext.xn.ah)=$&half rise=2
+meas tran nb2 when v(xf.xnext.xn.bh)=$&half rise=2
+let d7_a = ((na1 - sa1) - (nb1 - sb1))*1e12
+let d7_b = ((na2 - sb2) - (nb2 - sa2))*1e12
+echo "d7_a_coarse_ps = $&d7_a"
+echo "d7_b_coarse_ps = $&d7_b"
 .endc
 .end

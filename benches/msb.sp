@@ -90,7 +90,7 @@ echo "sum_ps = $&total"
 echo "msb_untrimmed_lsb = $&msb_untrimmed"
 
 * trim search: one step adds step to D1, in units of the sum over 254, and moves msb_lsb by 126/254 of it
-let step = 0.626
+let step = 0.624
 let code = floor(32 + 254*(128 - msb_untrimmed)/(126*step) + 0.5)
 if code > 63
   let code = 63
@@ -105,8 +105,9 @@ set d1_untrimmed = "$&w1"
 let w1_a = $runs[1].w1
 set d1_a_untrimmed = "$&w1_a"
 
-* stage 1 alone at the trim code, a leading: the trim changes a line, and either decision
-* runs its leading edge down the same slow line, so both decisions move alike
+* stage 1 alone at the trim code, a leading, as it fires in the converter. The trim changes a
+* line, and either decision runs its leading edge down the same slow line, so both decisions
+* move alike. With all seven stages firing at once the trim steps came out 1 to 2 ps noisy.
 alterparam code=$trim
 alterparam others=0
 alterparam first=0

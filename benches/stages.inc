@@ -74,7 +74,7 @@ xs ai bi ga gb an bn vbn_fast vbn_s vbk rearm_b vdd vss lsb_stage
 xnext an bn vdd vss next_front
 .ends fixture_lsb
 
-* stage 1 has edges of its own, so that it can be run again alone
+* stage 1 has edges of its own, so that it can run again alone
 .subckt stage_set a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 xf1 a1 b1 vbn_fast vbn_160 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss fixture_d1
 xf2 a b vbn_fast vbn_160 vbk rearm_b vdd vss fixture_4

@@ -62,6 +62,11 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - serious
      - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
      - Model bench in the final check (runtime.rst), row fsr_ratio: 3.721, 3.655 and 4.169 at tt, slow_cold and fast_hot. The corner spread (14%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
+   * - M2
+     - The MSB weight spread by 1.08 LSB over 30 seeds, five times the 0.2 LSB allowed. One 80 ps pair spread by 4.9 ps against the plan's 0.45 ps, and matching by size alone would need about twenty times the starving current, whose channel charge breaks the range ratio (M1).
+     - serious
+     - A 6-bit trim on D1 (trim_bank.rst): NMOS varactors on the timed node of D1's first slow and first fast unit, binary-weighted, each control line driven as strongly as its bit. The step is about 6.1 ps at tt (0.31 LSB of msb_lsb) and the range more than five untrimmed standard deviations each way. The msb bench finds each sample's code inside its own run and prints both spreads.
+     - msb bench, row msb_sigma: MSB_FIGURES. The D1-against-code record at three corners and both ranges (trim_bank.rst).
    * - M3
      - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
      - serious
@@ -82,6 +87,11 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - serious
      - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's hold pair.
      - Run-time page (runtime.rst): the final check took 124 core-minutes and 63 minutes pinned to two cores, and its longest run 15.9 minutes.
+   * - S1
+     - With the bank on D1's slow line alone and code 16 nominal, D1 grew by 16 steps, codes 127 and 128 were 5.6 to 7.4 LSB wide before trim, the search landed at code 0 on a nominal sample, and heavy samples had no range left.
+     - serious
+     - trim[5:0] in offset binary. Code 32 connects nothing, codes above add units to D1's slow line, and codes below add units five times larger to its fast line, which runs at five times the current (the plan's three times was for its 80 ps group), so the steps are equal both ways. Both banks carry the same off-state load in the ratio of their currents. Every bench but msb runs at code 32.
+     - D1-against-code record (trim_bank.rst): the mean steps up and down agree within 4% in the fine range and 10% in the coarse range at every corner, and both ranges are monotonic with every step within 15% of the mean. Model bench, stage 1 at code 32: D1_NOMINAL. msb bench, row msb_sigma.
    * - S2
      - The check would not fit two cores in 120 minutes once the trim search, the model's block benches, four faults and the drawn block were added.
      - serious

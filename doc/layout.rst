@@ -2,7 +2,8 @@ LSB stage layout
 ================
 
 The LSB stage ``lsb_stage`` (``spice/lsb_stage.sp``: the arbiter, two hold chains, the swap
-multiplexer and the D7 pair of delay units) is drawn in Magic by ``scripts/lsb_stage_layout.tcl``.
+multiplexer, the D7 pair of delay units and a charge capacitor on each unit) is drawn in Magic by
+``scripts/lsb_stage_layout.tcl``.
 Every transistor is placed from the kit's Magic generators (``sg13_lv_nmos``, ``sg13_lv_pmos``)
 with the W, L and finger count of its schematic, the hold chains are rows of the kit's
 ``sg13g2_inv_1``, ``_2`` and ``_4`` cells, and every wire is drawn explicitly by the script.
@@ -51,9 +52,9 @@ twice, the second mirrored about x = 0. In the multiplexer the lead half holds, 
 axis outwards, the quarter on ga (a input ah), the output gate and the quarter on gb (a input
 bh), and the lag half mirrors it (bh with ga, ah with gb), so ah and bh reach their quarters
 over mirrored tracks. The two delay units are the same cell side by side, in the same
-orientation. The multiplexer brings lead and lag out above the centre of each unit
-(x = ∓9.4 µm), and from there both routes to the unit inputs have the same shape shifted by
-one unit width. The latch crossing of the arbiter uses two Metal3 tracks of equal length,
+orientation, and the same charge capacitor cell is placed over each. The multiplexer brings
+lead and lag out above the centre of each unit (x = ∓9.4 µm), and from there both routes to
+the unit inputs have the same shape shifted by one unit width. The latch crossing of the arbiter uses two Metal3 tracks of equal length,
 each between the ends of the Metal2 pieces that it joins, and ga's track in the multiplexer
 runs as far out as gb's.
 
@@ -69,8 +70,9 @@ latch_a, latch_b (arbiter)      5.19             5.20
 ga, gb                          10.32            10.40
 lead_ga, lag_ga                 3.49             3.48
 lead_gb, lag_gb                 3.73             3.72
-lead, lag                       4.63             4.71
-slow x, fast x                  2.36             2.36
+lead, lag                       5.27             5.36
+slow x, fast x                  2.95             2.95
+slow m, fast m                  2.12             2.13
 out_a, out_b                    1.34             1.27
 ==============================  ===============  ===============
 
@@ -99,10 +101,15 @@ Verification
 
 Command: ``signoff run signoff/lsb_stage.toml -j 2``. The kit's KLayout decks find no
 violation (density and antenna rules are not run on the block). Magic's extraction matches the
-schematic: 102 devices after parallel fingers are merged, and 12 ports, with every size
-within 1%. Magic extracts 131.5 fF of wiring capacitance (``parasitics = "c"``). Two whole
-runs took 44 and 50 s on two cores and 80 and 88 s of CPU time, of which the three corners
-of the bench took 38 and 43 s.
+schematic: 104 devices after parallel fingers are merged, and 12 ports, with every size
+within 1%. Magic extracts 133.0 fF of wiring capacitance (``parasitics = "c"``). The run ends
+in SIGNOFF PASS. Two runs took 55 and 56 s on two cores and 93 and 95 s of CPU time, of which
+the bench took 50 and 51 s at the three corners in both ranges.
+
+Magic reports the source of each charge capacitor, whose source and drain are one net, with a
+junction of 2.51 µm² and 22.7 µm (0.068 µm² and 1.08 µm in the schematic). The junction loads
+the multiplexer output, and setting it to the schematic's size in the extracted deck moves D7 by
+less than 0.4 ps at tt and fast_hot.
 
 Weights
 -------
@@ -114,48 +121,145 @@ arbiter and hold pair as load). The bias comes from ideal replica loops as in
 and a 1.2 µA keeper diode for vbk, and kit inverters make the edges. a leads by 500 ps, the
 stage is re-armed, and b leads by 500 ps. Both decisions are armed 2 ns ahead. The D7
 weight runs from this stage's ah and bh to the next stage's, as the msb bench measures a
-stage.
+stage. The deck runs the fine range and then the coarse range, in which ``alterparam`` divides
+I_f, and with it every group current, by 4 and leaves the keeper as it is. The rows read the
+fine figures (``d7_a_ps``, ``d7_b_ps``), and the coarse figures (``d7_a_coarse_ps``,
+``d7_b_coarse_ps``) are printed only.
 
-Commands: ``signoff run signoff/lsb_stage.toml -j 2`` (extracted, figures in
-``build/signoff/lsb_stage/spec/values.csv``) and ``signoff sim signoff/lsb_stage.toml
-lsb_stage --corner C --schematic`` for each corner C.
+Commands: ``signoff run signoff/lsb_stage.toml -j 2`` (extracted, rows in
+``build/signoff/lsb_stage/spec/values.csv``, every figure in the corner's ``run.log`` beside it)
+and ``signoff sim signoff/lsb_stage.toml lsb_stage --corner C --schematic`` for each corner C.
+The schematic figures are those of the stage without its charge capacitors (``spice/lsb_stage.sp``
+of commit 5f241cc), which is the weight that stages 1 to 6 are built around. The deviation
+is the largest of the two decisions, each against the schematic's own figure for it.
 
-=========  ============  ============  ============  ============
-Corner     d7_a (ps)     d7_b (ps)     d7_a (ps)     d7_b (ps)
-           extracted     extracted     schematic     schematic
-=========  ============  ============  ============  ============
-tt         17.89         18.07         22.45         23.05
-slow_cold  22.32         22.46         26.12         26.40
-fast_hot   12.96         12.76         18.90         19.27
-=========  ============  ============  ============  ============
+=========  ======  =========  =========  =========  =========  =========
+Corner     Range   d7_a (ps)  d7_b (ps)  d7_a (ps)  d7_b (ps)  Deviation
+                   extracted  extracted  schematic  schematic
+=========  ======  =========  =========  =========  =========  =========
+tt         fine    23.76      23.79      22.45      23.05      +5.8%
+tt         coarse  80.39      81.49      80.12      79.89      +2.0%
+slow_cold  fine    26.88      27.00      26.12      26.40      +2.9%
+slow_cold  coarse  104.49     105.24     100.65     100.65     +4.6%
+fast_hot   fine    18.78      19.04      18.90      19.27      −1.2%
+fast_hot   coarse  72.48      73.54      75.27      75.07      −3.7%
+=========  ======  =========  =========  =========  =========  =========
 
-Each weight must lie between 14 and 30 ps at every corner on the extracted netlist. Both
-rows are met at tt and slow_cold and missed at fast_hot, and they stand in
-``signoff/pending``.
+Each fine weight must lie between 14 and 30 ps at every corner on the extracted netlist, and
+both rows are met at every corner. Every figure lies within 4.6% of the schematic's but the first
+decision's fine weight at tt, which is 5.8% above. The schematic's two decisions differ by 2.6%
+there, and the extracted ones by 0.1%.
 
-The loss does not come from the drawn wiring. The schematic is simulated with the kit's
-default ``pre_layout=1``, which in the model cards (``sg13g2_moslv_parm.lib``) lengthens every
-device's overlap (lov) and charge length (dlq), and so adds gate and overlap capacitance. An
-extracted netlist carries ``pre_layout=0`` and the wiring that Magic finds.
-With ``pre_layout=0`` set on the two delay units alone in a copy of the schematic deck, the
-weights fall to 16.29 and 16.03 ps at tt and 12.68 and 13.20 ps at fast_hot (12.08 and
-12.03 ps at fast_hot with every device at ``pre_layout=0``). The extracted stage lies within
-0.5 ps of the first at fast_hot and about 1.8 ps above it at tt, because the wiring on the
-timed node x (2.36 fF) raises the weight and the wiring on the node m between MN1 and MNS
-(2.03 fF) lowers it. When MN1 turns on, m takes its share of x's charge before the starving
-current acts, so capacitance on m shortens the current-dependent part of the delay.
-Sensitivities at fast_hot on a copy of the extracted deck, whose weights were 12.93 and
-12.89 ps before the port stubs were trimmed: 1 fF added to each x gives 14.48 and 14.84 ps,
-2 fF gives 16.53 and 16.54 ps, and the extracted wiring on m removed gives 15.75 and
-15.78 ps. The fast_hot rows therefore need about 1 fF more on x, or an equivalent
-change of the delay unit or of the current share. That is a change of the circuit, and the
-layout does not add it.
+Loss before the correction
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without the charge capacitors the extracted stage weighed 21% less than the schematic in the
+fine range and 31% less in the coarse range at tt, and 33 and 43% less at fast_hot. The table
+shows where the loss comes from. Each line is a copy of the deck that signoff writes with the one
+change named, run by ngspice outside signoff, and gives the mean of the two decisions, fine and
+coarse, in ps.
+
+==============================================  =============  ==============  =============
+Netlist                                         tt             slow_cold       fast_hot
+==============================================  =============  ==============  =============
+schematic                                       22.75 / 80.01  26.26 / 100.65  19.09 / 75.17
+schematic, delay units at ``pre_layout=0``      16.16 / 57.36  19.06 / 75.09   12.94 / 51.11
+schematic, MNS as twelve devices with ng = 1    19.89 / 63.79  24.67 / 89.55   15.24 / 55.21
+extracted, no charge capacitors                 17.98 / 55.27  22.39 / 82.80   12.86 / 42.68
+the same, wiring on m removed                   20.45 / 67.36  23.74 / 90.68   15.75 / 58.40
+==============================================  =============  ==============  =============
+
+Three differences between the two netlists add up:
+
+- The schematic is simulated with the kit's default ``pre_layout=1``, which in
+  ``sg13g2_moslv_parm.lib`` lengthens every device's overlap (lov) and charge length (dlq). The
+  extracted netlist carries ``pre_layout=0``, which on the two delay units alone removes 25 to
+  32% of D7 in both ranges at every corner.
+- Magic extracts MNS as twelve devices of 1 µm with ng = 1, where the schematic has one device
+  of 12 µm with ng = 12. The kit's cards give every device an outer fringe capacitance of
+  2e-16/ng F on each side (cfrw), so the twelve devices carry twelve times the fringe of the
+  one, about 2.2 fF more from m to vbn. A 2.2 fF capacitor from m to vbn in the schematic gives
+  19.77 and 63.65 ps at tt, within 0.2 ps of the split.
+- The drawn wiring on x (2.36 fF) raises D7, and the wiring on m (2.03 fF) lowers it.
+
+Charge on m is what costs the coarse range and fast_hot more. When MN1 turns on, m takes charge
+from x, about C_m·V_m, where V_m is the level that m has reached when the detector trips. V_m is
+higher at a low current, because MN1 then drops less, and higher at fast_hot, where VDD is high
+and the threshold low. Each fF of wiring removed from m raises the coarse weight by 3.9 ps at
+slow_cold, 6.0 ps at tt and 7.8 ps at fast_hot, while each fF added to x raises it by 7.8 to
+8.3 ps at every corner. The split alone costs 6, 13 and 20% of the fine weight and 11, 20 and
+27% of the coarse weight at slow_cold, tt and fast_hot.
+
+Charge capacitors
+~~~~~~~~~~~~~~~~~
+
+Each delay unit has a charge capacitor, an NMOS of 0.2 µm by 0.46 µm whose gate is the unit's x,
+whose source and drain are the unit's input (lead or lag) and whose bulk is vss. While the input
+is low, its channel holds about Cox·W·L·(VDD − Vtn), and the input edge returns that charge to x,
+so x must lose more before the detector trips. The charge follows VDD − Vtn as V_m does, so it
+tracks the loss over the corners, where a capacitor from x to vss adds the same charge at every
+corner. Both are in ``spice/lsb_stage.sp`` (xslow_cap and xfast_cap), and ``draw_charge_cap``
+draws one beside each unit's switch MN1, between the Metal1 bus of m and the well. The input
+reaches it on Metal3 from the unit's input stack, and its gate reaches x's Metal2 spine at MN1's
+drain on Metal1. The wiring on x grows by 0.59 fF, that on the input by 0.64 fF.
+
+The capacitors act in the schematic as well, where nothing is lost for them to make up. With
+them the schematic's D7 is 12 to 27% heavier than without:
+
+=========  =============  =============  ===============  ===============
+Corner     fine (ps)      fine (ps)      coarse (ps)      coarse (ps)
+           without        with           without          with
+=========  =============  =============  ===============  ===============
+tt         22.45 / 23.05  26.53 / 26.69  80.12 / 79.89    96.15 / 95.79
+slow_cold  26.12 / 26.40  29.28 / 29.39  100.65 / 100.65  113.50 / 113.41
+fast_hot   18.90 / 19.27  24.03 / 24.03  75.27 / 75.07    95.10 / 94.15
+=========  =============  =============  ===============  ===============
+
+The extracted stage is therefore the one that weighs as stages 1 to 6 do, and a converter run
+with ``--schematic`` has a heavy stage 7.
+
+Attempts
+~~~~~~~~
+
+Figures are the deviation of each decision from the schematic without charge capacitors, on the
+lsb_stage bench, fine and then coarse, at tt, slow_cold and fast_hot. Attempts 1 and 2 (ideal)
+were run on copies of the extracted deck with the element added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - No.
+     - Change and reason
+     - Figures
+     - Result and cause
+   * - 1
+     - 2 fF from each x to vss, the usual load for a light delay.
+     - tt −4.9 / −7.7%, −11.9 / −10.8%; slow_cold +4.3 / +3.3%, −1.7 / −0.9%; fast_hot
+       −12.6 / −14.4%, −22.2 / −20.8%.
+     - A capacitor on x adds the same charge at every corner, and the loss does not. The coarse
+       range needs 3.2 fF at tt, 2.2 fF at slow_cold and 4.0 fF at fast_hot, the fine range 2.9,
+       1.6 and 3.4 fF, so no one value fits.
+   * - 2
+     - Charge capacitor of 0.3 µm by 0.52 µm, first ideal, then drawn above m's bus with the
+       input on a Metal1 strap from MN1's gate.
+     - Ideal: within 2.0% at tt and slow_cold, −1.3 / −3.3% and −4.7 / −3.0% at fast_hot.
+       Drawn: +8.6 to +14.1% everywhere.
+     - The ideal device tracks the corners. Drawn, the strap ran 0.24 µm from m's bus and put
+       0.41 fF from the input to m, and the device 0.16 fF from the input to x, and the input
+       edge kicks both.
+   * - 3
+     - Input on Metal3, device 0.2 µm wide, beside the switch and 0.37 µm from m's bus, length
+       set on the drawn stage.
+     - Lengths of 0.42, 0.46 and 0.50 µm in the extracted deck: worst 5.9, 5.6 and 6.5% over this
+       bench and the model's stage 7 deck. Drawn at 0.46 µm: the table above.
+     - Shorter devices lose the coarse weight at fast_hot, longer ones overshoot the fine weight
+       at tt and the coarse weight at slow_cold. 0.46 µm is kept.
 
 In the converter
 ----------------
 
-For the converter's benches to simulate the extracted stage, ``signoff/rostime.toml``
-needs the cell, and each command bench that simulates stage 7 needs it in its list:
+``signoff/rostime.toml`` holds the cell, and the model and agreement benches list it:
 
 ::
 
@@ -167,33 +271,56 @@ needs the cell, and each command bench that simulates stage 7 needs it in its li
    [[bench]]
    name = "model"
    ...
-   cell = ["delay_unit", "bias_gen", "swap_mux", "arbiter", "lsb_stage"]
+   cell = ["delay_unit", "bias_gen", "swap_mux", "arbiter", "trim_bank", "lsb_stage"]
 
 signoff then puts the extracted ``lsb_stage`` in each netlist ahead of the project's
 includes, and ngspice keeps the first definition (the stage 7 deck logs "redefinition of
-.subckt lsb_stage, ignored"). The agreement bench needs ``lsb_stage`` in its list in the same
-way, and deck benches such as sequence and msb take it from the ``[[cell]]``. With these
-lines in a copy of the configuration, ``signoff sim signoff/rostime.toml model --corner
-tt`` gave, against the same command on the unchanged configuration:
+.subckt lsb_stage, ignored"). Deck benches such as sequence and msb take it from the
+``[[cell]]``. A run with ``--schematic`` takes ``build/lsb_stage/lsb_stage.spice``, which holds
+the charge capacitors. signoff still labels the model's figures "on the schematic".
 
-====================  =========  ==========
-Figure (tt)           extracted  schematic
-====================  =========  ==========
-w7_a_fine_ps          18.60      20.55
-w7_b_fine_ps          17.71      22.21
-w7_a_coarse_ps        55.56      79.97
-w7_b_coarse_ps        53.75      77.81
-excess7_a_fine_ps     −1.27      0.69
-excess7_b_fine_ps     −2.16      2.34
-lsb_fine_ps           19.56      19.58
-lsb_coarse_ps         72.67      72.86
-fsr_ratio             3.716      3.721
-====================  =========  ==========
+Commands: ``signoff sim signoff/rostime.toml model --corner C`` (extracted) and the same with
+``--schematic`` on ``spice/lsb_stage.sp`` of commit 5f241cc (schematic), for each corner C.
+Each run took 2.7 to 3.6 minutes. The figures before the correction at slow_cold and fast_hot
+come from the stage 7 deck of the tt run with the corner's models.
 
-These two runs used the layout before its port stubs were trimmed to the block edge, and
-only the stubs have changed since. Stage 7 loses 31% of its coarse weight and 10 and 20% of
-its fine weight in the two decisions, while the other stages stay schematic. The lsb_stage
-bench covers the fine range only.
+=========  =================  =========  =========  ===========  ===========  =============
+Corner     Netlist            w7_a fine  w7_b fine  w7_a coarse  w7_b coarse  lsb fine /
+                              (ps)       (ps)       (ps)         (ps)         coarse (ps)
+=========  =================  =========  =========  ===========  ===========  =============
+tt         extracted, before  18.90      16.70      55.57        53.92        19.49 / 72.92
+tt         extracted          21.84      20.63      80.40        77.64        19.52 / 73.11
+tt         schematic          20.55      22.21      79.97        77.81        19.52 / 73.11
+slow_cold  extracted, before  23.41      20.38      86.90        81.14
+slow_cold  extracted          24.22      23.57      104.45       105.46       24.42 / 89.61
+slow_cold  schematic          23.85      24.53      101.21       97.88        24.42 / 89.57
+fast_hot   extracted, before  12.23      11.47      44.34        40.42
+fast_hot   extracted          18.03      17.46      71.81        68.30        17.19 / 71.97
+fast_hot   schematic          18.44      17.69      73.48        70.62        17.19 / 71.99
+=========  =================  =========  =========  ===========  ===========  =============
+
+The extracted figures deviate from the schematic's by +6.3 and −7.1% fine and +0.5 and −0.2%
+coarse at tt, +1.6 and −3.9% and +3.2 and +7.7% at slow_cold, and −2.2 and −1.3% and −2.3 and
+−3.3% at fast_hot. fsr_ratio is 3.746, 3.670 and 4.187 with the extracted stage and 3.746, 3.667
+and 4.187 with the schematic.
+
+These figures carry the bench's own step error. ``benches/model.py`` allows a 1 ns step in its
+transients (``tran 20p … 0 1n``) with trtol = 10, and the fine weight of stage 7 moves by up to
+2.5 ps when the step is held to 10 ps, in the schematic as in the extracted stage. The stage 7
+deck of these runs with a 10 ps maximum step, run by ngspice outside signoff, gives:
+
+=========  ===============  ===============  ===============  ===============
+Corner     fine (ps)        fine (ps)        coarse (ps)      coarse (ps)
+           extracted        schematic        extracted        schematic
+=========  ===============  ===============  ===============  ===============
+tt         23.26 / 22.33    22.84 / 22.24    81.36 / 78.46    80.17 / 77.55
+slow_cold  27.45 / 26.57    26.33 / 26.20    106.83 / 104.36  101.80 / 99.89
+fast_hot   19.02 / 17.66    18.55 / 17.66    72.31 / 68.95    73.82 / 70.99
+=========  ===============  ===============  ===============  ===============
+
+Every figure there lies within 4.9% of the schematic's, and the largest deviations are the
+coarse weights at slow_cold (+4.9 and +4.5%) and fast_hot (−2.0 and −2.9%). The same deck
+without charge capacitors gave 18.03 / 17.37 and 56.81 / 53.89 ps at tt.
 
 Planted fault
 -------------
@@ -212,7 +339,7 @@ Failures
   m, and the extracted weight at tt was 17.8 and 16.4 ps against 23.7 and 23.0 ps on the
   schematic (bench armed 0.5 ns ahead). MNS now has its gate contacts below it, its sources
   go down to the rail on Metal2, m is joined on Metal1 above it, and its contacts cover 20%
-  of each column. m carries 2.03 fF.
+  of each column. m carried 2.03 fF, and 2.12 fF with the charge capacitors.
 - Unequal decisions. The bench first armed the stage 0.5 ns before the first decision and
   2 ns before the second, and the extracted weights at tt were 20.5 and 18.1 ps: the slow
   unit took 131.0 ps in the first decision and 127.0 ps in the second, because the re-arm
@@ -226,3 +353,16 @@ Failures
   device's drain 0.14 µm from its own gate pad (drain vias now sit 0.1 µm inside the column
   end that faces the channel), and Metal3 and Metal4 pads below the minimum area at lone pins
   (pads of 0.3 µm by 0.5 µm).
+- Light stage, most of all in the coarse range. Without the charge capacitors the extracted D7
+  was 21 and 31% below the schematic's at tt (fine and coarse) and 33 and 43% below at
+  fast_hot, so the fine rows were missed at fast_hot. Cause: ``pre_layout=0`` on the extracted
+  devices, the fringe of MNS's twelve single-finger devices on m, and the wiring on m, whose
+  charge costs most at a low current and at fast_hot (Loss before the correction). A capacitor
+  from x to vss cannot follow that over the corners. Fix: the charge capacitors.
+- Charge capacitor beside m's bus. Drawn first with the input on a Metal1 strap 0.24 µm from
+  m's bus, the capacitor made D7 9 to 14% heavy, because the input edge kicked m through
+  0.41 fF of that strap. The input now comes on Metal3, and the device sits beside the switch.
+- Rule errors while drawing the charge capacitor: Metal1 notches of 0.16 µm between the strap
+  across its gate and the gate pad, and of 0.11 µm between a column and the input's via pad.
+  The strap is lowered by 0.02 µm, the via sits 0.3 µm beyond the column on Metal1 as high as
+  its pad, and the gate's Metal1 is as wide as the gate pad.

@@ -26,7 +26,7 @@ Circuit
 
 Each capacitor is an NMOS varactor with its gate on the timed node and its source and drain on a control line. With the control line low, the channel is held while the node ramps from vdd down to the detector's trip, and the varactor adds its gate capacitance. With the control line at vdd no channel forms, and only the overlap and depletion charge remains, about a third of the on-state charge. A unit is one finger of 0.15/0.26 µm, which adds about 6.2 ps to D1 at tt in the fine range (Record against the code, below).
 
-While the node ramps, the channel charge of every connected finger flows through the control line's driver. A kit gate alone lifted the line of the 80-finger bit by tenths of a volt on the fast ramp, and code 16 came out 8.8 ps below code 15. Each line is therefore driven by a kit buffer whose strength follows the bit (buf_1 to buf_16), so every bit lags by the same small fraction and the binary ratio holds.
+While the node ramps, the channel charge of every connected finger flows through the control line's driver. A kit gate alone (sg13g2_or2_1) lifted the line of the 80-finger bit by tenths of a volt on the fast ramp, and code 16 came out 8.8 ps below code 15. Each line is therefore driven by a NAND2 whose devices grow with the bit (2^i fingers of 1.5 µm NMOS and 0.5 µm PMOS), so every bit lags by the same small fraction and the binary ratio holds. Kit buffers of buf_1 to buf_16 behind the kit gates gave the same record within 0.3 ps at codes 15 to 48 (fast_hot), with 38 more devices. The slow bank's NAND2 takes trim5 and its bit, and the fast bank's the inverted ones, so a fast bit is on when neither is high. The step from code 32 to 31 has a NAND2 of its own on the inverted trim5, sized as bit 0.
 
 Ports
 ~~~~~
@@ -44,24 +44,62 @@ vss       inout      ground
 Devices
 ~~~~~~~
 
-==============  =====================  ==  ==========================================================
-Device          W/L (µm)               ng  Reason
-==============  =====================  ==  ==========================================================
-MS0 to MS4      0.15/0.26 a finger     1..16  slow line bits, one unit a finger
-MF0 to MF4      0.15/0.26 a finger     5..80  fast line bits, five times the slow bit
-MF5             0.15/0.26 a finger     5   the step from code 32 to 31
-MS5             0.15/0.26              1   never on, the slow bank's copy of MF5
-xs0 to xs4      sg13g2_nand2_1             slow bit on for trim5 and its bit
-xf0 to xf4      sg13g2_or2_1               fast bit on for neither trim5 nor its bit
-xbs, xbf        sg13g2_buf_1 to _16        drivers, strength as the bit
-==============  =====================  ==  ==========================================================
+==============  ===================  ======  ==========================================================
+Device          W/L (µm) a finger    ng      Reason
+==============  ===================  ======  ==========================================================
+MS0 to MS4      0.15/0.26            1..16   slow line bits, one unit a finger
+MF0 to MF4      0.15/0.26            5..80   fast line bits, five times the slow bit
+MF5             0.15/0.26            5       the step from code 32 to 31
+MS5             0.15/0.26            1       never on, the slow bank's copy of MF5
+MNS*, MNF*      1.5/0.13             1..16   driver pull-down, as strong as the bit's charge
+MPS*, MPF*      0.5/0.13             1..16   driver pull-up, holds an off line at vdd
+MPI*, MNI*      0.3/0.13, 0.15/0.13  1       inverted code, static
+==============  ===================  ======  ==========================================================
 
 Record against the code
 -----------------------
 
-RECORD
+``benches/trim_record.sp`` (bench ``trim_record``, outside CI) runs stage 1 with its trim bank, biased by bias_gen and loaded by the next stage's arbiter and hold pair, once for every code and range, with a leading by 500 ps. D1 runs from the stage's hold outputs to the next stage's. A step is a few ps, while the benches' time step leaves about 3 ps of scatter on one edge, so the record holds the time step to 8 ps in the fine range and 16 ps in the coarse range (at 32 ps the coarse steps scattered by 3 to 5 ps, and two corners showed a step 33% and 57% short). ``benches/trim_record_post.py`` prints the figures below and writes ``d1_trim.csv`` into the run folder.
+
+.. code-block:: text
+
+   signoff sim signoff/rostime.toml trim_record --corner CORNER
+
+The fine half of each corner comes from one run and the coarse half from a second run with the same settings, of the present circuit (2026-12-21).
+
+===============================  ============  ============  ============
+Figure                           tt            slow_cold     fast_hot
+===============================  ============  ============  ============
+D1 at code 32, fine (ps)         1239.5        1559.7        1099.3
+step, fine (ps)                  6.09          5.86          6.12
+step up / down, fine (ps)        5.98 / 6.20   5.87 / 5.86   6.07 / 6.17
+worst step against the mean      +6.5%         +2.5%         +11.2%
+D1 at code 32, coarse (ps)       4655.6        5724.2        4595.6
+step, coarse (ps)                23.53         23.48         24.53
+worst step against the mean      -13.0%        +7.6%         -14.6%
+coarse over fine, D1             3.756         3.670         4.180
+coarse over fine, step           3.863         4.005         4.008
+monotonic, both ranges           yes           yes           yes
+===============================  ============  ============  ============
+
+The step is the mean over all 63 steps, and the worst step is the one farthest from it. D1 is monotonic in the code in both ranges at every corner, and every step lies within 15% of the mean. The step scales by 3.86 to 4.01 with the range, closer to 4 than D1 itself. One step moves msb_lsb by 126/254 of the step over half an LSB, about 0.31 LSB at tt (0.24 at slow_cold and 0.36 at fast_hot with the fine LSB of the model bench), and the code reaches about 9.4 LSB up and 10.0 LSB down at tt, more than five untrimmed standard deviations each way.
 
 Mismatch
 --------
 
 MISMATCH
+
+Failures
+--------
+
+Step twice too large
+   The first bank had fingers of 0.3/0.3 µm, 13.2 ps a step at tt. msb_lsb is 254·D1 over the sum of the seven weights, which is 127 LSB, so it counts D1 in half LSBs and one step of 13.2 ps moved it by 0.7 LSB, beyond the 0.4 LSB allowed. The fingers are now 0.15/0.26 µm, 6.1 ps a step.
+
+Driver lift on the fast ramp
+   With kit gates driving the control lines, code 16 came out 8.8 ps below code 15 at tt, because the 80-finger bit lost part of its charge to the lift of its line. The drivers now grow with the bit.
+
+Scatter of the record
+   At the benches' time step each D1 scattered by about 3 ps, so single steps read from 1 to 10 ps. The record holds the time step to 8 ps (fine) and 16 ps (coarse).
+
+Stage 1 run again with every stage firing
+   The msb bench first ran stage 1 again at its trim code with stages 2 to 7 firing as well. The steps that the search took then read from 4.8 to 8.7 ps on 30 samples, and the trimmed spread was 0.19 LSB, because seven stages switching at once shift the time step on stage 1's edges and share its bias lines. Stage 1 now runs again alone, as it does in the converter, where the stages fire one after another. The same die's stage 1 weighed 6.6 ps more alone than with the other stages firing (sample 14), so the search, which reads msb_lsb with every stage firing, lands a little high on average.

@@ -309,6 +309,35 @@ proc draw_delay_unit {} {
     pin vdd metal1 1.0 9.42
 }
 
+# charge capacitor of a unit: an NMOS whose gate is x and whose source and drain are the unit's input,
+# drawn in the unit's own coordinates beside the switch, between m's bus and the well, and placed over
+# each unit. The input comes over on Metal3, away from m's bus, because its edge kicks m through any
+# wire alongside.
+set charge_cap_size {0.2 0.46}
+
+proc draw_charge_cap {} {
+    begin charge_cap
+    lassign $::charge_cap_size w l
+    set y [expr {[gy mn1] + 0.15}]
+    mos mc n $w $l 1 11.6 $y
+
+    # source and drain joined across the gate, then up to Metal3 clear of the gate pad and of m
+    set xs [expr {[col mc 1] + 0.3}]
+    set ys [expr {$y + 0.03}]
+    rect metal1 [col mc 0] [expr {$y - 0.1}] $xs [expr {$y + 0.06}]
+    rect metal1 [col mc 1] [expr {$y - 0.1}] $xs [expr {$y + 0.16}]
+    via 1 $xs $ys 0.3 0.26
+    via 2 $xs $ys 0.3 0.5
+    lassign $::unit_pin(in) xi yi
+    hwire metal3 $yi $xs $xi
+
+    # gate up past the spacing of the joined columns, then on Metal1 to x's spine at the switch drain
+    set yx [expr {$y + 0.52}]
+    rect metal1 [expr {[gx mc] - 0.25}] [gy mc] [expr {[gx mc] + 0.25}] [expr {$yx + 0.08}]
+    hwire metal1 $yx [gx mc] [col mn1 1] 0.16
+    via 1 [col mn1 1] $yx
+}
+
 # arbiter: the half for input a lies left of the axis (x < 0); the b half is its mirror image
 
 set arbiter_half_width 8.3
@@ -584,6 +613,7 @@ proc draw_hold_chain {} {
 }
 
 draw_delay_unit
+draw_charge_cap
 draw_arbiter_half
 draw_arbiter
 draw_mux_half
@@ -605,6 +635,8 @@ proc draw_lsb_stage {} {
 
     place delay_unit slow [expr {-$w}] 0
     place delay_unit fast 0 0
+    place charge_cap slow_cap [expr {-$w}] 0
+    place charge_cap fast_cap 0 0
     place swap_mux mux 0 $mux_y
     set hold_x [expr {-$::hold_width - 0.9}]
     place hold_chain hold_a $hold_x $hold_y

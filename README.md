@@ -45,7 +45,7 @@ The fine LSB, from the sum of the stage weights on the model bench, is 19.6 ps a
 
 ## Tools
 
-The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang) and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code and the command benches, and pytest its tests.
+The project needs the EDA tools of the machine image: ngspice 45, xschem, Yosys (with read_slang), Magic (which draws lsb_stage), KLayout with its Python module in `$PYTHON_EXE` (the layout picture; sign-off runs the kit's KLayout DRC deck and Netgen), and the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`. Python 3.11 with numpy runs the measurement code and the command benches, and pytest its tests.
 
 Sign-off is the `signoff` command, which is installed on the machine and is not part of this project. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -69,12 +69,12 @@ make check
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: delay_unit, bias_gen, swap_mux, arbiter |
+| `xschem/` | leaf cells: delay_unit, bias_gen, swap_mux, arbiter, trim_bank |
 | `spice/` | upper levels: delay lines, swap_stage, lsb_stage, sa_tdc |
 | `rtl/` | tdc_decoder, the output decoder |
-| `scripts/` | decoder synthesis and its netlist writer, the generator of the bias_gen schematic |
+| `scripts/` | decoder synthesis and its netlist writer, the generators of the bias_gen and trim_bank schematics, the lsb_stage layout script and its picture |
 | `benches/` | ngspice benches, their command and post scripts, and `crossings.toml` for the corners beyond sign-off's three |
 | `rostime/` | measurement code: raw files, edges, conversions, stage weights, statistics, ngspice runs of the command benches |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the converter, and lsb_stage as drawn), the locked limits and the pending list |
 | `doc/` | reference pages for each block, the design review and design notes |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
