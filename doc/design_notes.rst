@@ -92,7 +92,7 @@ The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and
 Stage 1 light in the coarse range
 ---------------------------------
 
-The model bench at tt gives stage 1 (eight 160 ps pairs) 85 ps (decision a) and 116 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 34 ps of their pairs. At fast_hot the shortfall is 128 to 147 ps, at slow_cold 94 to 99 ps (final check of runtime.rst). Runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
+The model bench at tt gives stage 1 (eight 160 ps pairs) 64 ps (decision a) and 78 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 33 ps of their pairs. At fast_hot the shortfall is 87 to 114 ps, at slow_cold 80 to 120 ps (final check of runtime.rst, with the trim bank at code 32 and lsb_stage extracted). The check before the trim bank gave 85 and 116 ps at tt, and runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
 
 Fine LSB of 17.3 ps
 -------------------
@@ -113,3 +113,8 @@ Gain spread over mismatch
 -------------------------
 
 Over the 30 seeds of the msb bench in the final check (runtime.rst), stage 1 weighed 1222 ps on average with a sigma of 117 ps (937 to 1466 ps), and the sum of the seven stage weights moved with it, while msb_lsb, their ratio, spread by 1.81 LSB. Every current of a die therefore moves together by about 10%, which points at the bias generator's master and replica devices. The bias generator's mismatch was not simulated alone. The spread is a gain error of each die, which firmware corrects with the offset.
+
+The msb bench without re-arm
+----------------------------
+
+The msb bench now converts each decision in its own run from the armed operating point, and no longer re-arms between decision a and decision b. Two 8 ns runs of the seven stages took 64 s where one 28 ns run with a re-arm took 91 s (one sample at tt), which pays for the trim search's run of stage 1. On the schematic without mismatch the two decisions then weigh exactly alike, while in the converter every decision follows a re-arm and weighs 1 to 2% less (The second decision weighs less, above). msb_lsb is a ratio of weights, so it moves far less than the weights, but the msb bench was not run with a re-arm on the trimmed circuit. The model bench keeps its re-arm, because the model must see the converter's own condition.

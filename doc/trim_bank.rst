@@ -17,16 +17,16 @@ Code       Capacitors connected                           D1
            the fast line
 =========  =============================================  ==========================
 
-The fast line runs at five times the current of the 160 ps group (45 against 9 mirror fingers in bias_gen), so its units are five times larger and the steps are equal both ways. At code 32 every capacitor is off on both lines, and the off-state load of the two banks is in the same ratio, so it delays both lines alike and leaves D1 untouched.
+The fast line runs at five times the current of the 160 ps group (60 against 12 mirror fingers in bias_gen), so its units are five times larger and the steps are equal both ways. At code 32 every capacitor is off on both lines, and the off-state load of the two banks is in the same ratio, so it delays both lines nearly alike. On the model bench at tt, D1 at code 32 weighs 1235.8 and 1225.9 ps for decisions a and b, against 1246.2 and 1232.1 ps before the bank was added (final checks of runtime.rst), about 0.4 LSB less.
 
 Every bench but msb drives code 32. The msb bench finds each die's code as the host's test would (Mismatch, below).
 
 Circuit
 -------
 
-Each capacitor is an NMOS varactor with its gate on the timed node and its source and drain on a control line. With the control line low, the channel is held while the node ramps from vdd down to the detector's trip, and the varactor adds its gate capacitance. With the control line at vdd no channel forms, and only the overlap and depletion charge remains, about a third of the on-state charge. A unit is one finger of 0.15/0.26 µm, which adds about 6.2 ps to D1 at tt in the fine range (Record against the code, below).
+Each capacitor is an NMOS varactor with its gate on the timed node and its source and drain on a control line. With the control line low, the channel is held while the node ramps from vdd down to the detector's trip, and the varactor adds its gate capacitance. With the control line at vdd no channel forms, and only the overlap and depletion charge remains, about a third of the on-state charge (0.11 fC against 0.31 fC for a 0.15/0.3 µm device on an ideal ramp from 1.2 V to 0.7 V at tt). A unit is one finger of 0.15/0.26 µm, which adds about 6.1 ps to D1 at tt in the fine range (Record against the code, below).
 
-While the node ramps, the channel charge of every connected finger flows through the control line's driver. A kit gate alone (sg13g2_or2_1) lifted the line of the 80-finger bit by tenths of a volt on the fast ramp, and code 16 came out 8.8 ps below code 15. Each line is therefore driven by a NAND2 whose devices grow with the bit (2^i fingers of 1.5 µm NMOS and 0.5 µm PMOS), so every bit lags by the same small fraction and the binary ratio holds. Kit buffers of buf_1 to buf_16 behind the kit gates gave the same record within 0.3 ps at codes 15 to 48 (fast_hot), with 38 more devices. The slow bank's NAND2 takes trim5 and its bit, and the fast bank's the inverted ones, so a fast bit is on when neither is high. The step from code 32 to 31 has a NAND2 of its own on the inverted trim5, sized as bit 0.
+While the node ramps, the channel charge of every connected finger flows through the control line's driver. With kit gates alone (sg13g2_nand2_1 and sg13g2_or2_1) on the lines, code 16 came out 8.8 ps below code 15 at tt: the 80-finger bit on the fast line gave less than the fifteen fingers below it, as its line moved with the charge. Each line is therefore driven by a NAND2 whose devices grow with the bit (2^i fingers of 1.5 µm NMOS and 0.5 µm PMOS), so every bit lags by the same small fraction and the binary ratio holds. Kit buffers of buf_1 to buf_16 behind the kit gates gave the same record within 0.3 ps at codes 15 to 48 (fast_hot), with 38 more devices. The slow bank's NAND2 takes trim5 and its bit, and the fast bank's the inverted ones, so a fast bit is on when neither is high. The step from code 32 to 31 has a NAND2 of its own on the inverted trim5, sized as bit 0.
 
 Ports
 ~~~~~
@@ -87,7 +87,17 @@ The step is the mean over all 63 steps, and the worst step is the one farthest f
 Mismatch
 --------
 
-MISMATCH
+The figures come from the final check (runtime.rst), with lsb_stage extracted. The msb bench (``benches/msb.sp``) runs stages 1 to 7 of one die in one ngspice run, at tt in the fine range, with 30 fixed seeds. Each decision starts armed from the operating point. With every stage firing and code 32 it reads msb_lsb = 254·D1 over the sum of the seven weights, each weight averaged over both decisions, and prints it as msb_untrimmed_lsb. It then takes the code nearest to 128 from the nominal step, n = 254·(128 - msb_untrimmed_lsb)/(126·s) steps from code 32, where s = 0.624 is the step at tt over the sum of the weights over 254 (6.09 ps on the nominal die's 2481 ps), and runs stage 1 alone once more at that code, a leading. The change of D1 in that run is added to D1, and msb_lsb is printed with trim_code.
+
+==========================  ==========================
+Figure (30 seeds, tt)       Value
+==========================  ==========================
+msb_untrimmed_lsb           mean 126.22, sigma 1.784
+trim_code                   27 to 54
+msb_lsb                     mean 128.21, sigma 0.156
+==========================  ==========================
+
+The trimmed spread holds the step's quantization (0.31/√12, about 0.09 LSB) and the difference between each die's own step and the nominal one. The mean lies above 128 because stage 1 alone weighs about 6.6 ps more than with every stage firing (Failures, below).
 
 Failures
 --------
