@@ -22,6 +22,23 @@ cwire_80 vbn_80 0 50f
 cwire_20 vbn_20 0 50f
 xload_keep vdd_aux vbk vdd_aux vdd_aux sg13_lv_pmos w=29u l=2u ng=58
 
+* one unit leg a group, switch held on and drain at 0.7 vdd, for the range step
+vleg_fast leg_fast 0 {0.7*vdd}
+xsw_fast leg_fast vdd_aux mid_fast 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xleg_fast mid_fast vbn_fast 0 0 sg13_lv_nmos w=12u l=0.5u ng=12 as=4.36p ad=4.56p ps=28.72u pd=29.12u
+vleg_off leg_off 0 {0.7*vdd}
+xsw_off leg_off vdd_aux mid_off 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xleg_off mid_off vbn_off 0 0 sg13_lv_nmos w=12u l=0.5u ng=12 as=4.36p ad=4.56p ps=28.72u pd=29.12u
+vleg_160 leg_160 0 {0.7*vdd}
+xsw_160 leg_160 vdd_aux mid_160 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xleg_160 mid_160 vbn_160 0 0 sg13_lv_nmos w=12u l=0.5u ng=12 as=4.36p ad=4.56p ps=28.72u pd=29.12u
+vleg_80 leg_80 0 {0.7*vdd}
+xsw_80 leg_80 vdd_aux mid_80 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xleg_80 mid_80 vbn_80 0 0 sg13_lv_nmos w=12u l=0.5u ng=12 as=4.36p ad=4.56p ps=28.72u pd=29.12u
+vleg_20 leg_20 0 {0.7*vdd}
+xsw_20 leg_20 vdd_aux mid_20 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xleg_20 mid_20 vbn_20 0 0 sg13_lv_nmos w=12u l=0.5u ng=12 as=4.36p ad=4.56p ps=28.72u pd=29.12u
+
 * test current into each replica drain, and a hold on each line that is
 * open (1 Tohm) for the loop and closed (1 mohm) to remove the replica's feedback
 iinj_fast 0 xbias.d_fast dc 0 ac 0
@@ -47,6 +64,27 @@ op
 let level = v(vdd)
 set supply = $&level
 destroy $curplot
+
+* 4:1 range step of each group's unit current
+set step_error = 0
+foreach group fast off 160 80 20
+  alter vrange dc = 0
+  op
+  let unit = -i(vleg_{$group})
+  set fine = $&unit
+  destroy $curplot
+  alter vrange dc = $supply
+  op
+  let unit = -i(vleg_{$group})
+  let step = $fine/unit
+  let error = max($step_error, 25*abs(step - 4))
+  set step_error = $&error
+  echo step_{$group} = $&step
+  destroy $curplot
+end
+echo step_error_max_pct = $step_error
+alter vrange dc = 0
+
 foreach step 0 1
   set range = fine
   if $step > 0

@@ -43,17 +43,17 @@ xdr1 rearm_b arm_n vdd_drv 0 sg13g2_inv_8
 xf a b vbn_fast vbn_20 vbk rearm_b vdd 0 fixture_lsb
 
 .control
-save vdd xf.xs.ah xf.xs.bh xf.xnext.xn.ah xf.xnext.xn.bh
+save vdd xf.ai xf.bi xf.an xf.bn
 tran 10p 13n
 let half = v(vdd)[0]/2
-meas tran sa1 when v(xf.xs.ah)=$&half rise=1
-meas tran sb1 when v(xf.xs.bh)=$&half rise=1
-meas tran na1 when v(xf.xnext.xn.ah)=$&half rise=1
-meas tran nb1 when v(xf.xnext.xn.bh)=$&half rise=1
-meas tran sa2 when v(xf.xs.ah)=$&half rise=2
-meas tran sb2 when v(xf.xs.bh)=$&half rise=2
-meas tran na2 when v(xf.xnext.xn.ah)=$&half rise=2
-meas tran nb2 when v(xf.xnext.xn.bh)=$&half rise=2
+meas tran sa1 when v(xf.ai)=$&half rise=1
+meas tran sb1 when v(xf.bi)=$&half rise=1
+meas tran na1 when v(xf.an)=$&half rise=1
+meas tran nb1 when v(xf.bn)=$&half rise=1
+meas tran sa2 when v(xf.ai)=$&half rise=2
+meas tran sb2 when v(xf.bi)=$&half rise=2
+meas tran na2 when v(xf.an)=$&half rise=2
+meas tran nb2 when v(xf.bn)=$&half rise=2
 let d7_a = ((na1 - sa1) - (nb1 - sb1))*1e12
 let d7_b = ((na2 - sb2) - (nb2 - sa2))*1e12
 echo "d7_a_ps = $&d7_a"
@@ -64,14 +64,14 @@ alterparam ifast=45u
 reset
 tran 10p 13n
 let half = v(vdd)[0]/2
-meas tran sa1 when v(xf.xs.ah)=$&half rise=1
-meas tran sb1 when v(xf.xs.bh)=$&half rise=1
-meas tran na1 when v(xf.xnext.xn.ah)=$&half rise=1
-meas tran nb1 when v(xf.xnext.xn.bh)=$&half rise=1
-meas tran sa2 when v(xf.xs.ah)=$&half rise=2
-meas tran sb2 when v(xf.xs.bh)=$&half rise=2
-meas tran na2 when v(xf.xnext.xn.ah)=$&half rise=2
-meas tran nb2 when v(xf.xnext.xn.bh)=$&half rise=2
+meas tran sa1 when v(xf.ai)=$&half rise=1
+meas tran sb1 when v(xf.bi)=$&half rise=1
+meas tran na1 when v(xf.an)=$&half rise=1
+meas tran nb1 when v(xf.bn)=$&half rise=1
+meas tran sa2 when v(xf.ai)=$&half rise=2
+meas tran sb2 when v(xf.bi)=$&half rise=2
+meas tran na2 when v(xf.an)=$&half rise=2
+meas tran nb2 when v(xf.bn)=$&half rise=2
 let d7_a = ((na1 - sa1) - (nb1 - sb1))*1e12
 let d7_b = ((na2 - sb2) - (nb2 - sa2))*1e12
 echo "d7_a_coarse_ps = $&d7_a"

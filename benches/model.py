@@ -21,7 +21,6 @@ START = 2e-9
 FIXTURES = {1: ("fixture_d1", "vbn_160", 8), 2: ("fixture_4", "vbn_160", 4), 3: ("fixture_2", "vbn_160", 2),
             4: ("fixture_1", "vbn_160", 1), 5: ("fixture_1", "vbn_80", 1), 6: ("fixture_2", "vbn_20", 2),
             7: ("fixture_lsb", "vbn_20", 1)}
-MUX_INPUTS = {k: "xf.xs" for k in FIXTURES}
 
 SUPPLY = """vip vdd_ip 0 {vdd}
 vdrv vdd_drv 0 {vdd}
@@ -75,8 +74,7 @@ def timing(name, node, rise):
 
 def stage_deck(k):
     fixture, group, units = FIXTURES[k]
-    here, following = MUX_INPUTS[k], "xf.xnext.xn"
-    nodes = {"sa": f"{here}.ah", "sb": f"{here}.bh", "na": f"{following}.ah", "nb": f"{following}.bh"}
+    nodes = {"sa": "xf.ai", "sb": "xf.bi", "na": "xf.an", "nb": "xf.bn"}
     measures = [timing(f"{key}{rise}", node, rise) for rise in (1, 2) for key, node in nodes.items()]
     measures += ["let wa = ((na1 - sa1) - (nb1 - sb1))*1e12",
                  "let wb = ((na2 - sb2) - (nb2 - sa2))*1e12",
@@ -109,7 +107,7 @@ def pair_deck():
 
 def offset_deck():
     """D0 from the latch inputs, START leading."""
-    nodes = {"d0a": "a", "d0b": "b", "d0na": "xd0.xnext.xn.ah", "d0nb": "xd0.xnext.xn.bh"}
+    nodes = {"d0a": "a", "d0b": "b", "d0na": "xd0.an", "d0nb": "xd0.bn"}
     measures = [timing(key, node, 1) for key, node in nodes.items()]
     measures += ["let w0 = ((d0na - d0a) - (d0nb - d0b))*1e12", 'echo "figure w0_RANGE_ps = $&w0"']
     body = ["xd0 a b vbn_fast vbn_off vbk rearm_b vdd_ip 0 fixture_d0"]

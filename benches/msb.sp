@@ -47,13 +47,13 @@ xset a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b trim0 trim1 trim2 trim
 
 .control
 save vdd_ip
-+ xset.xf1.xs.ah xset.xf1.xs.bh xset.xf1.xnext.xn.ah xset.xf1.xnext.xn.bh
-+ xset.xf2.xs.ah xset.xf2.xs.bh xset.xf2.xnext.xn.ah xset.xf2.xnext.xn.bh
-+ xset.xf3.xs.ah xset.xf3.xs.bh xset.xf3.xnext.xn.ah xset.xf3.xnext.xn.bh
-+ xset.xf4.xs.ah xset.xf4.xs.bh xset.xf4.xnext.xn.ah xset.xf4.xnext.xn.bh
-+ xset.xf5.xs.ah xset.xf5.xs.bh xset.xf5.xnext.xn.ah xset.xf5.xnext.xn.bh
-+ xset.xf6.xs.ah xset.xf6.xs.bh xset.xf6.xnext.xn.ah xset.xf6.xnext.xn.bh
-+ xset.xf7.xs.ah xset.xf7.xs.bh xset.xf7.xnext.xn.ah xset.xf7.xnext.xn.bh
++ xset.xf1.ai xset.xf1.bi xset.xf1.an xset.xf1.bn
++ xset.xf2.ai xset.xf2.bi xset.xf2.an xset.xf2.bn
++ xset.xf3.ai xset.xf3.bi xset.xf3.an xset.xf3.bn
++ xset.xf4.ai xset.xf4.bi xset.xf4.an xset.xf4.bn
++ xset.xf5.ai xset.xf5.bi xset.xf5.an xset.xf5.bn
++ xset.xf6.ai xset.xf6.bi xset.xf6.an xset.xf6.bn
++ xset.xf7.ai xset.xf7.bi xset.xf7.an xset.xf7.bn
 
 * every stage at code 32, each decision in its own run
 set runs = ( )
@@ -66,12 +66,11 @@ foreach lead_b 0 1
   set runs = ( $runs $curplot )
   let half = v(vdd_ip)[0]/2
   foreach k 1 2 3 4 5 6 7
-    set here = "xset.xf{$k}.xs"
-    set next = "xset.xf{$k}.xnext.xn"
-    meas tran sa when v({$here}.ah)=$&half rise=1
-    meas tran sb when v({$here}.bh)=$&half rise=1
-    meas tran na when v({$next}.ah)=$&half rise=1
-    meas tran nb when v({$next}.bh)=$&half rise=1
+    set here = "xset.xf{$k}"
+    meas tran sa when v({$here}.ai)=$&half rise=1
+    meas tran sb when v({$here}.bi)=$&half rise=1
+    meas tran na when v({$here}.an)=$&half rise=1
+    meas tran nb when v({$here}.bn)=$&half rise=1
     if $lead_b = 0
       let w$k = ((na - sa) - (nb - sb))*1e12
     else
@@ -114,10 +113,10 @@ alterparam first=0
 reset
 tran 20p 8n 0 1n
 let half = v(vdd_ip)[0]/2
-meas tran sa when v(xset.xf1.xs.ah)=$&half rise=1
-meas tran sb when v(xset.xf1.xs.bh)=$&half rise=1
-meas tran na when v(xset.xf1.xnext.xn.ah)=$&half rise=1
-meas tran nb when v(xset.xf1.xnext.xn.bh)=$&half rise=1
+meas tran sa when v(xset.xf1.ai)=$&half rise=1
+meas tran sb when v(xset.xf1.bi)=$&half rise=1
+meas tran na when v(xset.xf1.an)=$&half rise=1
+meas tran nb when v(xset.xf1.bn)=$&half rise=1
 let w1_trimmed = $d1_untrimmed + ((na - sa) - (nb - sb))*1e12 - $d1_a_untrimmed
 let msb_lsb = 254*w1_trimmed/($sum_ps - $d1_untrimmed + w1_trimmed)
 echo "trim_code = $trim"

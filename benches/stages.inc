@@ -1,23 +1,18 @@
 * swap stages alone, for the model and msb benches
-* a stage weighs from its multiplexer inputs (ah, bh) to the next stage's
+* a stage weighs from its inputs (ai, bi) to the next stage's inputs (an, bn),
+* where the next arbiter decides
 
-* the next stage loads the lines as in the converter: its arbiter and hold
-* pair, where the weight ends at the multiplexer's inputs
+* the next stage loads the lines as in the converter: its arbiter, and the
+* first inverter of each hold chain with the second one's input (2.9f)
 .subckt next_front a b vdd vss
-xn a b vdd vss next_hold
-.ends next_front
-
-* 10f stands for the multiplexer's inputs: a hold chain rises 0.2 ps apart into
-* the multiplexer and into 10f at tt (scratch run), and both sides carry the same
-.subckt next_hold a b vdd vss
 xarb a b ga gb vdd vss arbiter
 cga ga vss 5f
 cgb gb vss 5f
-xholda a ah vdd vss hold_chain
-xholdb b bh vdd vss hold_chain
-cma ah vss 10f
-cmb bh vss 10f
-.ends next_hold
+xholda ah a vdd vss sg13g2_inv_1
+xholdb bh b vdd vss sg13g2_inv_1
+cha ah vss 2.9f
+chb bh vss 2.9f
+.ends next_front
 
 .subckt fixture_d0 start stop vbn_fast vbn_off vbk rearm_b vdd vss
 xtie hi vdd vss sg13g2_tiehi

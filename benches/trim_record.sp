@@ -37,7 +37,7 @@ xf a b vbn_fast vbn_160 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd_ip 0
 .control
 * a step is a few ps, so the time step is held to a fraction of it
 option trtol=7
-save vdd_ip xf.xs.ah xf.xs.bh xf.xnext.xn.ah xf.xnext.xn.bh
+save vdd_ip xf.ai xf.bi xf.an xf.bn
 set range = fine
 set stop = 8n
 set step = 8p
@@ -53,10 +53,10 @@ foreach sel 0 1
     reset
     tran 1p $stop 0 $step
     let half = v(vdd_ip)[0]/2
-    meas tran sa when v(xf.xs.ah)=$&half rise=1
-    meas tran sb when v(xf.xs.bh)=$&half rise=1
-    meas tran na when v(xf.xnext.xn.ah)=$&half rise=1
-    meas tran nb when v(xf.xnext.xn.bh)=$&half rise=1
+    meas tran sa when v(xf.ai)=$&half rise=1
+    meas tran sb when v(xf.bi)=$&half rise=1
+    meas tran na when v(xf.an)=$&half rise=1
+    meas tran nb when v(xf.bn)=$&half rise=1
     let d1 = ((na - sa) - (nb - sb))*1e12
     echo "d1_{$range}_{$code}_ps = $&d1"
   end
