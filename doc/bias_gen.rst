@@ -240,6 +240,13 @@ and the phase margin is 180 degrees plus the phase of T where its magnitude is 1
 interpolated on log|T| between the two points around it (20 points a
 decade). ``phase_margin_deg`` is the worst of the ten loops and ranges.
 
+Before the AC runs, ``bias_loop`` reads a unit leg of each group, as in
+``bias_char``, at the operating point of each range, and prints ``step_*``
+and ``step_error_max_pct``. The project's row range_step
+(``signoff/rostime.toml``) holds ``step_error_max_pct`` within 1% at every
+corner, so the 4:1 step is judged on the bias generator itself and not only
+through fsr_ratio.
+
 Two checks were made at tt in a scratch deck, not kept:
 
 - A 20 nA dc current into ``xbias.d_off`` from the top level raised the
@@ -331,6 +338,11 @@ vbn_20   0.464 / 0.348 0.542 / 0.444 0.390 / 0.256
 vbk      0.542         0.391         0.712
 ======== ============= ============= =============
 
+At the operating point the unit legs of ``bias_loop`` give the same steps
+as ``bias_char`` at the end of its windows. Its ``step_error_max_pct`` is
+0.09 at tt, 0.59 at slow_cold and 0.38 at fast_hot (row range_step, limit
+1%, final check of runtime.rst).
+
 The keeper current k is 1.211 uA at tt, 1.082 uA at slow_cold and 1.319 uA
 at fast_hot, the same in both ranges.
 
@@ -370,6 +382,21 @@ At tt the fine range splits into the reference (10 uA), the replicas (35.3
 uA), and the divider, k, the PMOS master feed, the detectors and the
 common-gate bias (about 5 uA together). The delay units themselves draw
 current only while their ramps run.
+
+Planted fault
+-------------
+
+``tests/faults/range_step_left_on.patch`` ties the gate of MPS_160, the nine
+fingers of the 160 ps loop that the coarse range turns off, to the master
+gate ``vgp`` in place of ``gp_sw``, so the 160 ps group keeps its fine
+current in the coarse range. The ``[[fault]]`` in ``signoff/rostime.toml``
+netlists the patched schematic and expects the range_step row to fail. On a
+patched copy, ``signoff sim signoff/rostime.toml bias_loop --corner
+slow_cold`` printed ``step_160`` 1.000 and ``step_error_max_pct`` 75.0. The
+same patch took fsr_ratio to 0.33 to 0.35 in the check of commit b181bf2,
+but fsr_ratio misses without it
+as well, so sign-off can count no catch there (design_notes.rst, The
+range-step fault against fsr_ratio).
 
 Attempts
 --------

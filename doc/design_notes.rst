@@ -92,7 +92,7 @@ The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and
 Stage 1 light in the coarse range
 ---------------------------------
 
-The model bench at tt gives stage 1 (eight 160 ps pairs) 64 ps (decision a) and 78 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 33 ps of their pairs. At fast_hot the shortfall is 87 to 114 ps, at slow_cold 80 to 120 ps (final check of runtime.rst, with the trim bank at code 32 and lsb_stage extracted). The check before the trim bank gave 85 and 116 ps at tt, and runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
+The model bench at tt gives stage 1 (eight 160 ps pairs) 65 ps (decision a) and 78 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 37 ps of their pairs. At fast_hot the shortfall is 91 to 124 ps, at slow_cold 50 to 152 ps (final check of runtime.rst, with the trim bank at code 32, lsb_stage extracted and each stage weighed from its inputs to the next stage's). The check of commit b181bf2, whose fixtures ended at the next stage's hold outputs, gave 87 to 114 ps at fast_hot and 80 to 120 ps at slow_cold, and the check before the trim bank gave 85 and 116 ps at tt, and runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
 
 Fine LSB of 17.3 ps
 -------------------
@@ -102,19 +102,24 @@ At the first sizing the bias generator's finger current (0.263 uA, so about 197 
 Test intervals against the gain
 -------------------------------
 
-The fine LSB is 19.6 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot (model bench, final check of runtime.rst), because the starving currents are mirrors of the bench's fixed 10 uA while the detector's delay moves with the corner. The first sequence bench took its eight intervals up to 254.5 LSB of a 20 ps step, and with a 17.3 ps LSB (``signoff sim signoff/rostime.toml sequence --corner tt`` on the first bias sizing) its last two conversions both gave 255, so the second did not exceed the first and counted as a failed conversion. Its full-scale fit also took in the saturated code and aimed every try beyond full scale. The eight intervals of the sequence bench now run from 3.5 to 199.5 LSB of a 20 ps step, which stays below full scale at fast_hot, and the full-scale fit leaves out codes 0 and 255. The agreement bench's intervals run from 8.5 to 218.5 LSB of the nominal step, because the coarse LSB at tt is 72.7 ps, 9% short of 80 ps. Offset and gain are corrected in firmware, so a user sees the range shrink at fast_hot to about 4.4 ns in the fine range.
+The fine LSB is 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot (model bench, final check of runtime.rst), because the starving currents are mirrors of the bench's fixed 10 uA while the detector's delay moves with the corner. The first sequence bench took its eight intervals up to 254.5 LSB of a 20 ps step, and with a 17.3 ps LSB (``signoff sim signoff/rostime.toml sequence --corner tt`` on the first bias sizing) its last two conversions both gave 255, so the second did not exceed the first and counted as a failed conversion. Its full-scale fit also took in the saturated code and aimed every try beyond full scale. The eight intervals of the sequence bench now run from 3.5 to 199.5 LSB of a 20 ps step, which stays below full scale at fast_hot, and the full-scale fit leaves out codes 0 and 255. The agreement bench's intervals run from 8.5 to 218.5 LSB of the nominal step, because the coarse LSB at tt is 72.7 ps, 9% short of 80 ps. Offset and gain are corrected in firmware, so a user sees the range shrink at fast_hot to about 4.4 ns in the fine range.
 
 The second decision weighs less
 -------------------------------
 
-Each stage deck of the model bench converts twice (figures from the final check of runtime.rst): decision a 1 ns after the bench arms the converter from its operating point, and decision b 10 ns after a re-arm. Decision b comes out lighter in every stage, by up to 10 ps in the fine range and 27 ps in the coarse range at tt (stage 2 in both), about 1 to 2% of the weight. Re-arm precharges every timed node at once, and the coupling of 58 units into the bias lines moves them by more than one unit's kick, which the loops take microseconds to restore. In the converter every conversion follows a re-arm 10 ns earlier, so decision b is the converter's own condition. The cause has not been measured on the bias lines themselves, and the model's DNL will have to take the decisions apart.
+Each stage deck of the model bench converts twice (figures from the final check of runtime.rst): decision a 1 ns after the bench arms the converter from its operating point, and decision b 10 ns after a re-arm. Decision b comes out lighter in every stage, by up to 12 ps in the fine range (stage 1) and 34 ps in the coarse range (stage 2) at tt, about 1 to 2% of the weight. Re-arm precharges every timed node at once, and the coupling of 58 units into the bias lines moves them by more than one unit's kick, which the loops take microseconds to restore. In the converter every conversion follows a re-arm 10 ns earlier, so decision b is the converter's own condition. The cause has not been measured on the bias lines themselves, and the model's DNL will have to take the decisions apart.
 
 Gain spread over mismatch
 -------------------------
 
-Over the 30 seeds of the msb bench in the final check (runtime.rst), stage 1 weighed 1222 ps on average with a sigma of 117 ps (937 to 1466 ps), and the sum of the seven stage weights moved with it, while msb_lsb, their ratio, spread by 1.81 LSB. Every current of a die therefore moves together by about 10%, which points at the bias generator's master and replica devices. The bias generator's mismatch was not simulated alone. The spread is a gain error of each die, which firmware corrects with the offset.
+Over the 30 seeds of the msb bench in the final check (runtime.rst), stage 1 weighed 1226 ps on average with a sigma of 118 ps (916 to 1467 ps), and the sum of the seven stage weights moved with it (2477 ps, sigma 219 ps), while msb_lsb, their ratio, spread by 1.85 LSB before the trim. Every current of a die therefore moves together by about 10%, which points at the bias generator's master and replica devices. The bias generator's mismatch was not simulated alone. The spread is a gain error of each die, which firmware corrects with the offset.
 
 The msb bench without re-arm
 ----------------------------
 
 The msb bench now converts each decision in its own run from the armed operating point, and no longer re-arms between decision a and decision b. Two 8 ns runs of the seven stages took 64 s where one 28 ns run with a re-arm took 91 s (one sample at tt), which pays for the trim search's run of stage 1. On the schematic without mismatch the two decisions then weigh exactly alike, while in the converter every decision follows a re-arm and weighs 1 to 2% less (The second decision weighs less, above). msb_lsb is a ratio of weights, so it moves far less than the weights, but the msb bench was not run with a re-arm on the trimmed circuit. The model bench keeps its re-arm, because the model must see the converter's own condition.
+
+The range-step fault against fsr_ratio
+--------------------------------------
+
+The range-step fault (MPS_160 tied to the master gate, so the 160 ps group keeps its fine current in the coarse range) was first aimed at fsr_ratio on the model bench. Sign-off counts a fault only where it turns a passing item into a failing one, and fsr_ratio misses at tt and slow_cold without the fault (signoff/pending), so the final check of commit b181bf2 ended in SIGNOFF FAIL on that fault alone, although the fault took fsr_ratio to 0.33 to 0.35 at every corner. Each run of the fault also repeated the model bench at three corners, 11 core-minutes. The 4:1 step is a property of the bias generator, so it now has a row of its own: the bias_loop bench reads one unit leg a group at the operating point of each range, and the project's row range_step holds the largest deviation of a group's step from 4 within 1% at every corner. The fault takes ``step_160`` to 1.000 and fails that row in seconds (bias_gen.rst, Planted fault).

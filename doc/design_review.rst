@@ -61,22 +61,22 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The first converter's coarse-to-fine ratio was 4.42, 5.23 and 4.32 at tt, slow_cold and fast_hot. The two-transition unit departed from 1/I through its bias copy, its starving devices' channel charge and a switch gated by a starved ramp.
      - serious
      - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
-     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.745, 3.662 and 4.185 at tt, slow_cold and fast_hot, with lsb_stage extracted. The corner spread (14%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
+     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.737, 3.646 and 4.174 at tt, slow_cold and fast_hot, with lsb_stage extracted. The corner spread (14%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
    * - M2
      - The MSB weight spread by 1.08 LSB over 30 seeds, five times the 0.2 LSB allowed. One 80 ps pair spread by 4.9 ps against the plan's 0.45 ps, and matching by size alone would need about twenty times the starving current, whose channel charge breaks the range ratio (M1).
      - serious
      - A 6-bit trim on D1 (trim_bank.rst): NMOS varactors on the timed node of D1's first slow and first fast unit, binary-weighted, each control line driven as strongly as its bit. The step is about 6.1 ps at tt (0.31 LSB of msb_lsb) and the range more than five untrimmed standard deviations each way. The msb bench finds each sample's code inside its own run and prints both spreads.
-     - msb bench, row msb_sigma, in the final check (runtime.rst): 1.78 LSB untrimmed and 0.156 LSB after the trim over 30 seeds, codes 27 to 54. The D1-against-code record at three corners and both ranges (trim_bank.rst).
+     - msb bench, row msb_sigma, in the final check (runtime.rst): 1.85 LSB untrimmed and 0.169 LSB after the trim over 30 seeds, codes 27 to 55. The D1-against-code record at three corners and both ranges (trim_bank.rst).
    * - M3
      - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
      - serious
      - No equalizers. Every edge into a unit, an arbiter or a multiplexer has the detector's shape, and the multiplexer's outputs copy it.
-     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 9 ps and stage 1 is 25 to 35 ps light. In the coarse range stage 1 is 64 to 78 ps light and stages 2 to 7 lie within 33 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
+     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 8 ps and stage 1 is 23 to 35 ps light. In the coarse range stage 1 is 65 to 78 ps light and stages 2 to 7 lie within 37 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
    * - M4
      - The fine LSB was 28.7 ps.
      - moderate
      - I_f set from the pair weights, and the 20 ps group's current from the unit's measured t(I).
-     - Model bench in the final check (runtime.rst): 19.6 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
+     - Model bench in the final check (runtime.rst): 19.5 ps at tt, 24.5 ps at slow_cold and 17.2 ps at fast_hot, from the sum of the stage weights. The corner spread is a gain error, reported and corrected in firmware (design_notes.rst, Test intervals against the gain).
    * - M5
      - At slow_cold the hold chains were shorter than the arbiter's resolution, and STOP to DONE could not be timed.
      - serious
@@ -85,18 +85,18 @@ The plan was read by reviewers who had no part in it, with only the specificatio
    * - M6
      - The whole check took 266 core-minutes.
      - serious
-     - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's hold pair.
-     - Run-time page (runtime.rst): the final check took 124 core-minutes and 63 minutes pinned to two cores, and its longest run 15.9 minutes.
+     - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's arbiter and first hold inverters.
+     - Run-time page (runtime.rst): the final check took 144 core-minutes and 74 minutes pinned to two cores, and its longest run 19.7 minutes.
    * - S1
      - With the bank on D1's slow line alone and code 16 nominal, D1 grew by 16 steps, codes 127 and 128 were 5.6 to 7.4 LSB wide before trim, the search landed at code 0 on a nominal sample, and heavy samples had no range left.
      - serious
      - trim[5:0] in offset binary. Code 32 connects nothing, codes above add units to D1's slow line, and codes below add units five times larger to its fast line, which runs at five times the current (the plan's three times was for its 80 ps group), so the steps are equal both ways. Both banks carry the same off-state load in the ratio of their currents. Every bench but msb runs at code 32.
-     - D1-against-code record (trim_bank.rst): the mean steps up and down agree within 4% in the fine range and 10% in the coarse range at every corner, and both ranges are monotonic with every step within 15% of the mean. Model bench, stage 1 at code 32 at tt (final check of runtime.rst): 1235.8 and 1225.9 ps for decisions a and b, against 1246.2 and 1232.1 ps without the bank in the previous final check, because the fast bank's off-state load slows the fast line by a little more than the slow bank's slows the slow line. msb bench, row msb_sigma.
+     - D1-against-code record (trim_bank.rst): the mean steps up and down agree within 4% in the fine range and 10% in the coarse range at every corner, and both ranges are monotonic with every step within 15% of the mean. Model bench, stage 1 at code 32 at tt (check of commit b181bf2): 1235.8 and 1225.9 ps for decisions a and b, against 1246.2 and 1232.1 ps without the bank in the check of commit 61ac868, because the fast bank's off-state load slows the fast line by a little more than the slow bank's slows the slow line. msb bench, row msb_sigma.
    * - S2
      - The check would not fit two cores in 120 minutes once the trim search, the model's block benches, four faults and the drawn block were added.
      - serious
      - As M6. The weights bench is gone, the model bench prints fsr_ratio, and the trim search adds one run of stage 1 a sample.
-     - Run-time page (runtime.rst). With the trim search, the drawn stage's configuration, the extracted stage in the converter and two faults, the final check took 187 core-minutes and 96 minutes on two cores, over the 150 allowed, so it needs further cuts (runtime.rst, What is left for the next blocks; ci_time on signoff/pending).
+     - Run-time page (runtime.rst). With the trim search, the drawn stage's configuration, the extracted stage in the converter and two faults, the check of commit b181bf2 took 187 core-minutes and 96 minutes on two cores. With the stage fixtures ending at the next stage's inputs and the range-step fault on the bias_loop bench, the final check took 144 core-minutes and 74 minutes, inside the 150 and 100 allowed.
    * - S3
      - One restoring inverter did not give one edge shape, so each stage gained about 5 ps.
      - serious

@@ -48,9 +48,9 @@ Symmetry
 --------
 
 The arbiter, the multiplexer and the hold chains are drawn as one half each and placed
-twice, the second mirrored about x = 0. In the multiplexer the lead half holds, from the
+twice, the second mirrored about x = 0. In the multiplexer the half that drives lead holds, from the
 axis outwards, the quarter on ga (a input ah), the output gate and the quarter on gb (a input
-bh), and the lag half mirrors it (bh with ga, ah with gb), so ah and bh reach their quarters
+bh), and the half that drives lag mirrors it (bh with ga, ah with gb), so ah and bh reach their quarters
 over mirrored tracks. The two delay units are the same cell side by side, in the same
 orientation, and the same charge capacitor cell is placed over each. The multiplexer brings
 lead and lag out above the centre of each unit (x = ∓9.4 µm), and from there both routes to
@@ -116,12 +116,12 @@ Weights
 
 The bench ``benches/lsb_stage.sp`` drives the stage through the converter's own fixture
 (``fixture_lsb`` in ``benches/stages.inc``: a buffer on each input, and the next stage's
-arbiter and hold pair as load). The bias comes from ideal replica loops as in
+arbiter and the first inverter of each hold chain as load). The bias comes from ideal replica loops as in
 ``benches/pair.sp``, with I_f = 180 µA over 12 fingers for vbn_fast, 0.672 I_f for vbn_20
 and a 1.2 µA keeper diode for vbk, and kit inverters make the edges. a leads by 500 ps, the
 stage is re-armed, and b leads by 500 ps. Both decisions are armed 2 ns ahead. The D7
-weight runs from this stage's ah and bh to the next stage's, as the msb bench measures a
-stage. The deck runs the fine range and then the coarse range, in which ``alterparam`` divides
+weight runs from this stage's inputs to the next stage's inputs, where the next arbiter
+decides, as the model and msb benches measure a stage. The deck runs the fine range and then the coarse range, in which ``alterparam`` divides
 I_f, and with it every group current, by 4 and leaves the keeper as it is. The rows read the
 fine figures (``d7_a_ps``, ``d7_b_ps``), and the coarse figures (``d7_a_coarse_ps``,
 ``d7_b_coarse_ps``) are printed only.
@@ -132,6 +132,11 @@ and ``signoff sim signoff/lsb_stage.toml lsb_stage --corner C --schematic`` for 
 The schematic figures are those of the stage without its charge capacitors (``spice/lsb_stage.sp``
 of commit 5f241cc), which is the weight that stages 1 to 6 are built around. The deviation
 is the largest of the two decisions, each against the schematic's own figure for it.
+
+The table was made while the weight still ran from this stage's hold outputs (ah, bh) to the
+next stage's, with the next stage's whole hold pair as load, and was not made again with the
+present fixture. The final check of runtime.rst gives the present figures, which the README
+lists.
 
 =========  ======  =========  =========  =========  =========  =========
 Corner     Range   d7_a (ps)  d7_b (ps)  d7_a (ps)  d7_b (ps)  Deviation

@@ -9,7 +9,8 @@ What was cut
 ------------
 
 - The trapezoidal rule with the floors above, 40% fewer iterations on every transient.
-- The stage fixtures of the model and msb benches end at the next stage's hold pair. The next stage's multiplexer is replaced by 10 fF on each hold output, its input load on a rising edge (a hold chain rises 0.2 ps apart into the multiplexer and into 10 fF, scratch run at tt). The stage weight still ends at the next multiplexer's inputs.
+- The stage fixtures of the model, msb, lsb_stage and trim_record benches end at the next stage's inputs. The next stage is its arbiter and the first inverter of each hold chain, loaded by 2.9 fF for the second inverter's input (the kit's Liberty figure), 28 devices in place of 52, and a stage weighs from its own inputs to the next stage's, where the next arbiter decides. In the average over both decisions a stage's own hold chains cancel, so msb_lsb keeps its form. Against fixtures that ended at the next stage's hold outputs, the model bench's weights at tt moved by at most 3.2 ps and fsr_ratio from 3.745 to 3.737 (``signoff sim signoff/rostime.toml model --corner tt`` on commits d860bd6 and 4c86b68), and an msb sample took 1.7 minutes in the final check in place of 2.2 to 2.5.
+- The range-step fault is caught by the bias_loop bench's range_step row in 20 s, where it repeated the model bench at three corners for 11 core-minutes (design_notes.rst, The range-step fault against fsr_ratio).
 - The weights bench is gone. The model bench (``benches/model.py``) simulates each stage in its own small deck, both ranges in one run.
 - The swap multiplexer's parallel output devices are merged into single devices with fingers (swap_mux.rst), the equalizers are gone, and the stage fixtures drive each stage through a kit buffer in place of a delay unit.
 - D1 to D4 use the 160 ps group, so the converter has 58 delay units in place of 84.
@@ -21,30 +22,30 @@ What was cut
 Whole check
 -----------
 
-The final check was one ``.ci/run`` in a clean clone (commit b181bf2) with an empty HOME, pinned to two cores with ``taskset -c 0,1``. For its first 20 minutes design runs of the sequence and model benches ran on cores 2 to 7, and then the other cores stayed idle. lsb_stage ended in SIGNOFF PASS. The converter ended in SIGNOFF FAIL on one item only: the range-step fault, because fsr_ratio misses without the fault too and the fault was not yet on the pending list (it is now, as rostime:faults:range_step_left_on). ``make check`` therefore stopped before pytest, and .ci/run exited 2 after 1:36:21 of wall time and 187 core-minutes (``/usr/bin/time``: 11 172 s user, 34 s system). The check with the pending row added was not run again. Both figures are over the budget (150 core-minutes, 100 minutes on two cores), so ci_time is on signoff/pending again. Each run had one of the two cores, so its wall time is its CPU time, taken from the files of its run folder.
+The final check was one ``.ci/run`` in a clean clone (commit 4c86b68) with an empty HOME and a read-only copy of the shared documents beside it, pinned to two cores with ``taskset -c 0,1`` while the other cores stayed idle. lsb_stage ended in SIGNOFF PASS with its layout fault caught, the converter in SIGNOFF OPEN with the range-step fault caught, and pytest passed 139 tests, so .ci/run exited 0. It took 1:13:44 of wall time and 144 core-minutes (``/usr/bin/time``: 8 624 s user, 28 s system), inside the budget of 150 core-minutes and 100 minutes on two cores. Each run had one of the two cores, so its wall time is its CPU time, taken from the first and last file of its run folder.
 
 =========================== ================ =============== ===============
 Bench                        Runs             Core-minutes    Longest run
 =========================== ================ =============== ===============
-sequence                    3 corners        58.1            20.2
-msb                         30 samples       71.1            2.8
-agreement                   2 ranges         34.6            18.3
-model                       3 corners        9.6             3.8
-range-step fault            3 corners        11.2            4.0
-lsb_stage configuration     3 corners        1.4             0.6
-bias_loop                   3 corners        0.3             0.1
-total of the runs                            186.3
+sequence                    3 corners        53.6            19.7
+msb                         30 samples       50.5            1.9
+agreement                   2 ranges         27.4            14.8
+model                       3 corners        9.5             3.4
+lsb_stage configuration     3 corners        1.5             0.6
+bias_loop                   3 corners        0.6             0.2
+range-step fault            3 corners        0.3             0.1
+total of the runs                            143.4
 =========================== ================ =============== ===============
 
-Against the previous final check (124 core-minutes), the msb bench grew from 45.6 to 71.1 core-minutes: a sample took 2.2 to 2.5 minutes in place of 1.5, of which the trim search's run of stage 1 alone is about a quarter. One nominal sample run outside the check took 1.9 minutes, and the difference was not traced. The sequence grew by 11 and the agreement by 12 core-minutes with the trim bank's 68 devices and the extracted stage, which were not taken apart, the range-step fault repeats the model bench at three corners, and the drawn stage's own configuration took under 2 core-minutes.
+Against the check of commit b181bf2 (187 core-minutes, 96 minutes on two cores), the msb bench fell from 71.1 to 50.5 core-minutes and the range-step fault from 11.2 to 0.3. The sequence took 53.6 in place of 58.1 and the agreement 27.4 in place of 34.6 with the same decks. In that check design runs used the other cores for its first 20 minutes, and the difference was not traced further. A nominal msb sample alone on an idle machine took 1.9 minutes before the fixture change and 1.9 minutes after it while three other runs shared the machine, so the msb figure is taken from the two checks and not from a scratch run.
 
 What is left for the next blocks
 --------------------------------
 
-The check must lose about 40 core-minutes before it fits, and the model's .noise and offsets, the logic bench, the flow and two more faults are still to come. These cuts were not tried yet:
+The check has about 6 core-minutes of margin, and the model's .noise and offsets, the logic bench, the flow and two more faults are still to come. A scratch profile at tt shows where a conversion's time goes: ngspice spends 14 ms on each Newton iteration of the 1600 devices of the msb deck and 13 to 17 ms on the converter, almost all of it loading the PSP devices (0.3 s of 30 s in the matrix solve). The first 26 ns of the sequence deck took 544 accepted and 211 rejected time points with 3.9 iterations each. Newton's iteration limit (itl4 20 to 100), ngspice's voltage-based truncation and looser convergence floors (reltol 1e-3 with trtol 1, vntol 1e-3, abstol 1e-9) left the iterations within 4% of each other, and every operating point takes about 340 iterations of dynamic gmin stepping, because the first Newton step finds the PSP noise node singular; static gmin stepping failed. So simulated work is cut by devices and by edges, not by solver options. These cuts were not tried yet:
 
-- The msb bench's fixtures end at the next stage's arbiter and hold pair, about 52 devices of the 250 to 380 of each fixture. Ending the weight at the next arbiter's inputs would take the hold chains out of seven next stages.
-- The model bench re-arms for 12 ns between its two decisions. Running each decision from the operating point, as the msb bench does, took no time off there (3.2 minutes at tt, against about 3 minutes a corner in the previous check).
+- The model bench re-arms for 12 ns between its two decisions. Running each decision from the operating point, as the msb bench does, took no time off there (3.2 minutes at tt, against about 3 minutes a corner in an earlier check).
+- The lone START and lone STOP periods of the sequence bench each run one edge down the lines of every stage and need a re-arm. Their share of the bench was not measured.
 
 Measured and not taken:
 

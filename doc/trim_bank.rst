@@ -17,7 +17,7 @@ Code       Capacitors connected                           D1
            the fast line
 =========  =============================================  ==========================
 
-The fast line runs at five times the current of the 160 ps group (60 against 12 mirror fingers in bias_gen), so its units are five times larger and the steps are equal both ways. At code 32 every capacitor is off on both lines, and the off-state load of the two banks is in the same ratio, so it delays both lines nearly alike. On the model bench at tt, D1 at code 32 weighs 1235.8 and 1225.9 ps for decisions a and b, against 1246.2 and 1232.1 ps before the bank was added (final checks of runtime.rst), about 0.4 LSB less.
+The fast line runs at five times the current of the 160 ps group (60 against 12 mirror fingers in bias_gen), so its units are five times larger and the steps are equal both ways. At code 32 every capacitor is off on both lines, and the off-state load of the two banks is in the same ratio, so it delays both lines nearly alike. On the model bench at tt, D1 at code 32 weighs 1235.8 and 1225.9 ps for decisions a and b, against 1246.2 and 1232.1 ps before the bank was added (checks of commits b181bf2 and 61ac868), about 0.4 LSB less.
 
 Every bench but msb drives code 32. The msb bench finds each die's code as the host's test would (Mismatch, below).
 
@@ -59,7 +59,7 @@ MPI*, MNI*      0.3/0.13, 0.15/0.13  1       inverted code, static
 Record against the code
 -----------------------
 
-``benches/trim_record.sp`` (bench ``trim_record``, outside CI) runs stage 1 with its trim bank, biased by bias_gen and loaded by the next stage's arbiter and hold pair, once for every code and range, with a leading by 500 ps. D1 runs from the stage's hold outputs to the next stage's. A step is a few ps, while the benches' time step leaves about 3 ps of scatter on one edge, so the record holds the time step to 8 ps in the fine range and 16 ps in the coarse range (at 32 ps the coarse steps scattered by 3 to 5 ps, and two corners showed a step 33% and 57% short). ``benches/trim_record_post.py`` prints the figures below and writes ``d1_trim.csv`` into the run folder.
+``benches/trim_record.sp`` (bench ``trim_record``, outside CI) runs stage 1 with its trim bank, biased by bias_gen and loaded by the next stage's arbiter and hold pair, once for every code and range, with a leading by 500 ps. The record below was made while D1 ran from the stage's hold outputs to the next stage's, with the next stage's whole hold pair as load. The bench now measures from the stage's inputs to the next stage's inputs, with the next stage's arbiter and first hold inverters as load, like the other stage benches, and the record was not made again. A step is a few ps, while the benches' time step leaves about 3 ps of scatter on one edge, so the record holds the time step to 8 ps in the fine range and 16 ps in the coarse range (at 32 ps the coarse steps scattered by 3 to 5 ps, and two corners showed a step 33% and 57% short). ``benches/trim_record_post.py`` prints the figures below and writes ``d1_trim.csv`` into the run folder.
 
 .. code-block:: text
 
@@ -87,14 +87,14 @@ The step is the mean over all 63 steps, and the worst step is the one farthest f
 Mismatch
 --------
 
-The figures come from the final check (runtime.rst), with lsb_stage extracted. The msb bench (``benches/msb.sp``) runs stages 1 to 7 of one die in one ngspice run, at tt in the fine range, with 30 fixed seeds. Each decision starts armed from the operating point. With every stage firing and code 32 it reads msb_lsb = 254·D1 over the sum of the seven weights, each weight averaged over both decisions, and prints it as msb_untrimmed_lsb. It then takes the code nearest to 128 from the nominal step, n = 254·(128 - msb_untrimmed_lsb)/(126·s) steps from code 32, where s = 0.624 is the step at tt over the sum of the weights over 254 (6.09 ps on the nominal die's 2481 ps), and runs stage 1 alone once more at that code, a leading. The change of D1 in that run is added to D1, and msb_lsb is printed with trim_code.
+The figures come from the final check (runtime.rst), with lsb_stage extracted and each stage weighed from its inputs to the next stage's inputs. The msb bench (``benches/msb.sp``) runs stages 1 to 7 of one die in one ngspice run, at tt in the fine range, with 30 fixed seeds. Each decision starts armed from the operating point. With every stage firing and code 32 it reads msb_lsb = 254·D1 over the sum of the seven weights, each weight averaged over both decisions, and prints it as msb_untrimmed_lsb. It then takes the code nearest to 128 from the nominal step, n = 254·(128 - msb_untrimmed_lsb)/(126·s) steps from code 32, where s = 0.624 is the step at tt over the sum of the weights over 254 (6.09 ps on the nominal die's 2481 ps, taken from the trim record), and runs stage 1 alone once more at that code, a leading. The change of D1 in that run is added to D1, and msb_lsb is printed with trim_code.
 
 ==========================  ==========================
 Figure (30 seeds, tt)       Value
 ==========================  ==========================
-msb_untrimmed_lsb           mean 126.22, sigma 1.784
-trim_code                   27 to 54
-msb_lsb                     mean 128.21, sigma 0.156
+msb_untrimmed_lsb           mean 125.67, sigma 1.846
+trim_code                   27 to 55
+msb_lsb                     mean 128.30, sigma 0.169
 ==========================  ==========================
 
 The trimmed spread holds the step's quantization (0.31/√12, about 0.09 LSB) and the difference between each die's own step and the nominal one. The mean lies above 128 because stage 1 alone weighs about 6.6 ps more than with every stage firing (Failures, below).

@@ -436,7 +436,7 @@ proc draw_arbiter {} {
     pin vdd metal1 0 14.42
 }
 
-# swap multiplexer: the lead half lies left of the axis, the lag half is its mirror image.
+# swap multiplexer: the half that drives lead lies left of the axis, the half that drives lag mirrors it.
 # A half holds, from the axis outwards, the quarter fed by ga, the output gate and the quarter fed by gb.
 
 set mux_nt 4.0
