@@ -59,7 +59,7 @@ MPI*, MNI*      0.3/0.13, 0.15/0.13  1       inverted code, static
 Record against the code
 -----------------------
 
-``benches/trim_record.sp`` (bench ``trim_record``, outside CI) runs stage 1 with its trim bank, biased by bias_gen and loaded by the next stage's arbiter and hold pair, once for every code and range, with a leading by 500 ps. The record below was made while D1 ran from the stage's hold outputs to the next stage's, with the next stage's whole hold pair as load. The bench now measures from the stage's inputs to the next stage's inputs, with the next stage's arbiter and first hold inverters as load, like the other stage benches, and the record was not made again. A step is a few ps, while the benches' time step leaves about 3 ps of scatter on one edge, so the record holds the time step to 8 ps in the fine range and 16 ps in the coarse range (at 32 ps the coarse steps scattered by 3 to 5 ps, and two corners showed a step 33% and 57% short). ``benches/trim_record_post.py`` prints the figures below and writes ``d1_trim.csv`` into the run folder.
+``benches/trim_record.sp`` (bench ``trim_record``, outside CI) runs stage 1 with its trim bank, biased by bias_gen and loaded by the next stage, once for every code and range, with a leading by 500 ps. The record below was made while D1 ran from the stage's hold outputs to the next stage's, with the next stage's whole hold pair as load. The bench now measures from the stage's inputs to the next stage's inputs, with the next stage's arbiter and first hold inverters as load, like the other stage benches, and the record was not made again. A step is a few ps, while the benches' time step leaves about 3 ps of scatter on one edge, so the record holds the time step to 8 ps in the fine range and 16 ps in the coarse range (at 32 ps the coarse steps scattered by 3 to 5 ps, and two corners showed a step 33% and 57% short). ``benches/trim_record_post.py`` prints the figures below and writes ``d1_trim.csv`` into the run folder.
 
 .. code-block:: text
 
