@@ -51,7 +51,7 @@ def deck(coarse):
         "xdrearm1 rearm rearm_n vdd_drv 0 sg13g2_inv_2",
         "xdcoarse0 coarse_n coarse_src vdd_drv 0 sg13g2_inv_1",
         "xdcoarse1 coarse coarse_n vdd_drv 0 sg13g2_inv_1",
-        "* trim code 32 connects no trim capacitor",
+        "* trim code 32 sets no offset on D1",
         "xdut start stop rearm coarse 0 0 0 0 0 vdd_drv iref code0 code1 code2 code3 code4 code5 code6 code7 done vdd_ip 0 sa_tdc",
     ]
     lines += [f"ccode{bit} code{bit} 0 3f" for bit in range(8)]

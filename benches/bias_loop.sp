@@ -12,14 +12,18 @@ xbias iref coarse vbn_fast vbn_off vbn_160 vbn_80 vbn_20 vbk vdd 0 bias_gen
 * starving gates of each line, 12 fingers a unit, and wire
 xload_fast 0 vbn_fast 0 0 sg13_lv_nmos w=348u l=0.5u ng=348
 xload_off 0 vbn_off 0 0 sg13_lv_nmos w=120u l=0.5u ng=120
-xload_160 0 vbn_160 0 0 sg13_lv_nmos w=180u l=0.5u ng=180
+xload_160 0 vbn_160 0 0 sg13_lv_nmos w=84u l=0.5u ng=84
 xload_80 0 vbn_80 0 0 sg13_lv_nmos w=12u l=0.5u ng=12
 xload_20 0 vbn_20 0 0 sg13_lv_nmos w=36u l=0.5u ng=36
 cwire_fast vbn_fast 0 50f
 cwire_off vbn_off 0 50f
-cwire_160 vbn_160 0 50f
+cwire_160 vbn_160 0 30f
 cwire_80 vbn_80 0 50f
 cwire_20 vbn_20 0 50f
+* D1's slow line hangs off the 160 ps line through the trim bank, at code 32
+xtrim vbn_160 vbn_d1 iref 0 0 0 0 0 vdd_aux vdd 0 trim_bank
+xload_d1 0 vbn_d1 0 0 sg13_lv_nmos w=96u l=0.5u ng=96
+cwire_d1 vbn_d1 0 25f
 xload_keep vdd_aux vbk vdd_aux vdd_aux sg13_lv_pmos w=29u l=2u ng=58
 
 * one unit leg a group, switch held on and drain at 0.7 vdd, for the range step

@@ -80,8 +80,8 @@ def stage_deck(k):
                  "let wb = ((na2 - sb2) - (nb2 - sa2))*1e12",
                  f'echo "figure w{k}_a_RANGE_ps = $&wa"',
                  f'echo "figure w{k}_b_RANGE_ps = $&wb"']
-    trim = " 0 0 0 0 0 vdd_drv" if k == 1 else ""
-    body = [f"xf a b vbn_fast {group} vbk rearm_b{trim} vdd_ip 0 {fixture}"]
+    trim = " iref rearm_b 0 0 0 0 0 vdd_drv" if k == 1 else " rearm_b"
+    body = [f"xf a b vbn_fast {group} vbk{trim} vdd_ip 0 {fixture}"]
     return deck(f"stage {k} alone, both decisions, fine and coarse range", units, body, nodes.values(), measures)
 
 

@@ -15,14 +15,15 @@ save vdd_ip
 + xset.xf6.ai xset.xf6.bi xset.xf6.an xset.xf6.bn
 + xset.xf7.ai xset.xf7.bi xset.xf7.an xset.xf7.bn
 
-* every stage at code 32, each decision in its own run
+* every stage at code 32, each decision in its own run. steps of at most 10 ps keep a reading
+* within about 0.05 LSB, where the project's 1 ns allows about 0.13 LSB of scatter from die to die.
 set runs = ( )
 foreach lead_b 0 1
   if $lead_b = 1
     alterparam first=1
     reset
   end
-  tran 20p 8n 0 1n
+  tran 10p 8n 0 10p
   set runs = ( $runs $curplot )
   let half = v(vdd_ip)[0]/2
   foreach k 1 2 3 4 5 6 7
@@ -49,7 +50,7 @@ echo "sum_ps = $&total"
 echo "msb_untrimmed_lsb = $&msb_untrimmed"
 
 * trim search: one step adds step to D1, in units of the sum over 254, and moves msb_lsb by 126/254 of it
-let step = 0.624
+let step = 0.585
 let code = floor(32 + 254*(128 - msb_untrimmed)/(126*step) + 0.5)
 if code > 63
   let code = 63
@@ -71,7 +72,7 @@ alterparam code=$trim
 alterparam others=0
 alterparam first=0
 reset
-tran 20p 8n 0 1n
+tran 10p 8n 0 10p
 let half = v(vdd_ip)[0]/2
 meas tran sa when v(xset.xf1.ai)=$&half rise=1
 meas tran sb when v(xset.xf1.bi)=$&half rise=1

@@ -42,4 +42,4 @@ vt3 trim3 0 {supply*(floor(code/8) - 2*floor(code/16))}
 vt4 trim4 0 {supply*(floor(code/16) - 2*floor(code/32))}
 vt5 trim5 0 {supply*floor(code/32)}
 
-xset a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd_ip 0 stage_set
+xset a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk iref rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd_ip 0 stage_set

@@ -50,7 +50,7 @@ let msb_untrimmed = 254*w1/total
 echo "msb_test_untrimmed_lsb = $&msb_untrimmed"
 
 * first code from the nominal step, as in msb.sp
-set step = 0.624
+set step = 0.585
 let code = floor(32 + 254*(128 - msb_untrimmed)/(126*$step) + 0.5)
 if code > 63
   let code = 63

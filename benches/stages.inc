@@ -24,13 +24,14 @@ xnext an bn vdd vss next_front
 .ends fixture_d0
 
 * stage k: its own edges through a buffer each, the stage, its pair of lines
-.subckt fixture_d1 a b vbn_fast vbn_s vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt fixture_d1 a b vbn_fast vbn_s vbk iref rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 xa ai a vdd vss sg13g2_buf_2
 xb bi b vdd vss sg13g2_buf_2
 xs ai bi ga gb lead lag vdd vss swap_stage
-xls lead an slow_x vbn_s vbk rearm_b vdd vss line8_trim
-xlf lag bn fast_x vbn_fast vbk rearm_b vdd vss line8_trim
-xtrim slow_x fast_x trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_bank
+xtrim vbn_s vbn_d1 iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_bank
+cwd1 vbn_d1 vss 25f
+xls lead an vbn_d1 vbk rearm_b vdd vss line8
+xlf lag bn vbn_fast vbk rearm_b vdd vss line8
 xnext an bn vdd vss next_front
 .ends fixture_d1
 
@@ -70,8 +71,8 @@ xnext an bn vdd vss next_front
 .ends fixture_lsb
 
 * stage 1 has edges of its own, so that it can run again alone
-.subckt stage_set a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
-xf1 a1 b1 vbn_fast vbn_160 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss fixture_d1
+.subckt stage_set a1 b1 a b vbn_fast vbn_160 vbn_80 vbn_20 vbk iref rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+xf1 a1 b1 vbn_fast vbn_160 vbk iref rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd vss fixture_d1
 xf2 a b vbn_fast vbn_160 vbk rearm_b vdd vss fixture_4
 xf3 a b vbn_fast vbn_160 vbk rearm_b vdd vss fixture_2
 xf4 a b vbn_fast vbn_160 vbk rearm_b vdd vss fixture_1

@@ -32,7 +32,7 @@ xdr0 arm_n arm_src vdd_drv 0 sg13g2_inv_2
 xdr1 rearm_b arm_n vdd_drv 0 sg13g2_inv_8
 crw rearm_b 0 40f
 
-xf a b vbn_fast vbn_160 vbk rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd_ip 0 fixture_d1
+xf a b vbn_fast vbn_160 vbk iref rearm_b trim0 trim1 trim2 trim3 trim4 trim5 vdd_ip 0 fixture_d1
 
 .control
 * a step is a few ps, so the time step is held to a fraction of it

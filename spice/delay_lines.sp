@@ -31,12 +31,3 @@ x2 mid out vbn vbk rearm_b vdd vss line8
 x1 in mid vbn vbk rearm_b vdd vss line8
 x2 mid out vbn vbk rearm_b vdd vss line2
 .ends line10
-
-* D1: eight units, the first one's timed node out for the trim
-.subckt line8_trim in out x vbn vbk rearm_b vdd vss
-x1 in mid1 x vbn vbk rearm_b vdd vss delay_unit
-cwire mid1 vss 2f
-x2 mid1 mid2 vbn vbk rearm_b vdd vss line1
-x3 mid2 mid4 vbn vbk rearm_b vdd vss line2
-x4 mid4 out vbn vbk rearm_b vdd vss line4
-.ends line8_trim

@@ -13,10 +13,14 @@ xlstop stop_q stop_qn stop hi rearm_b vdd vss sg13g2_dfrbp_1
 
 xbias iref coarse vbn_fast vbn_off vbn_160 vbn_80 vbn_20 vbk vdd vss bias_gen
 
+* D1's slow line sits a trimmed offset off the 160 ps line
+xtrim vbn_160 vbn_d1 iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_bank
+
 * bias line wires
 cwf vbn_fast vss 50f
 cwo vbn_off vss 20f
-cw16 vbn_160 vss 50f
+cw16 vbn_160 vss 30f
+cwd1 vbn_d1 vss 25f
 cw8 vbn_80 vss 10f
 cw2 vbn_20 vss 10f
 cwk vbk vss 60f
@@ -26,9 +30,8 @@ xd0s start_q a1 vbn_off vbk rearm_b vdd vss line10
 xd0f stop_q b1 vbn_fast vbk rearm_b vdd vss line10
 
 xs1 a1 b1 ga1 gb1 lead1 lag1 vdd vss swap_stage
-xd1s lead1 a2 d1s_x vbn_160 vbk rearm_b vdd vss line8_trim
-xd1f lag1 b2 d1f_x vbn_fast vbk rearm_b vdd vss line8_trim
-xtrim d1s_x d1f_x trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trim_bank
+xd1s lead1 a2 vbn_d1 vbk rearm_b vdd vss line8
+xd1f lag1 b2 vbn_fast vbk rearm_b vdd vss line8
 
 xs2 a2 b2 ga2 gb2 lead2 lag2 vdd vss swap_stage
 xd2s lead2 a3 vbn_160 vbk rearm_b vdd vss line4
