@@ -101,7 +101,7 @@ iref       input     reference current into the pin, 10 uA
 coarse     input     range select, 1 for coarse (logic level)
 vbn_fast   output    starving gate line, fast lines (29 units)
 vbn_off    output    starving gate line, D0 slow line (10 units)
-vbn_160    output    starving gate line, D1 to D4 slow lines (15 units)
+vbn_160    output    starving gate line, D2 to D4 slow lines (7 units), and D1's (8 units) through the trim bank
 vbn_80     output    starving gate line, D5 slow line (1 unit)
 vbn_20     output    starving gate line, D6 and D7 slow lines (3 units)
 vbk        output    keeper gate line, every unit (58), no range step
@@ -228,7 +228,9 @@ schematic netlist.
   from the start of the supply ramp.
 - ``block_*`` is the current of the cell plus the reference.
 
-``benches/bias_loop.sp`` (bench ``bias_loop``) has the same loads and finds
+``benches/bias_loop.sp`` (bench ``bias_loop``) has the same loads, except
+that D1's eight slow units hang off ``vbn_160`` through the trim bank at code
+32, as in the converter (trim_bank.rst), and finds
 the return ratio of each loop in each range from two AC runs at the
 operating point. A 1 A AC current is injected into the replica's drain from
 outside the cell, by its flattened name (``iinj_fast 0 xbias.d_fast``), which
@@ -274,8 +276,8 @@ fast  fine   85.1 / 662   85.4 / 601   85.2 / 679
 fast  coarse 87.3 / 430   87.5 / 439   87.4 / 421
 off   fine   89.0 / 300   89.2 / 308   89.1 / 290
 off   coarse 89.8 / 120   89.8 / 126   90.3 / 115
-160   fine   88.5 / 369   88.7 / 376   88.5 / 359
-160   coarse 89.6 / 161   89.6 / 168   89.7 / 154
+160   fine   97.5 / 197   99.3 / 204   95.9 / 189
+160   coarse 93.5 / 82    94.5 / 86    92.9 / 79
 80    fine   87.4 / 483   87.8 / 482   87.4 / 480
 80    coarse 89.0 / 235   89.2 / 243   89.1 / 226
 20    fine   84.9 / 558   85.3 / 537   85.0 / 573
@@ -283,7 +285,7 @@ off   coarse 89.8 / 120   89.8 / 126   90.3 / 115
 worst        84.9         85.3         85.0
 ===== ====== ============ ============ ============
 
-The dc return ratio is 39 dB (off loop, coarse range, fast_hot) to 69 dB.
+The dc return ratio is 39 dB (off loop, coarse range, fast_hot) to 69 dB. The 160 ps rows come from the final check (runtime.rst), with the trim bank on the line: its capacitor, behind 17 kohm, about doubles the line's capacitance below the crossing and adds phase lead near it.
 
 Unit currents in uA, and the range step of the unit leg and of the replica:
 

@@ -3,7 +3,7 @@ Converter
 
 The converter ``sa_tdc`` (``spice/sa_tdc.sp``) is a feedforward successive-approximation TDC with one set of delay lines. START and STOP are caught by two kit flip-flops (``sg13g2_dfrbp_1``, D tied high), which hold each edge until re-arm, so a short STOP pulse from a counter clock still converts. The START latch drives the slow line of D0 (ten units of the offset group) and the STOP latch its fast line (ten fast units), so the interval enters stage 1 as a signed residual around 128 LSB.
 
-Each swap stage (``spice/swap_stage.sp``) takes its two inputs straight into the arbiter and into two hold chains, and the hold chains feed the swap multiplexer. The multiplexer puts the leading edge on the stage's slow line and the lagging edge on its fast line, so the residual shrinks by the stage's weight. Every unit passes a sharp edge whose shape does not depend on its ramp, and the multiplexer's outputs have the same edge, so no stage needs an equalizer. Stages 1 to 4 use the 160 ps group (8, 4, 2 and 1 pairs), stage 5 one pair of the 80 ps group, and stages 6 and 7 the 20 ps group (2 pairs and 1 pair). Stage 7 with its pair is ``lsb_stage`` (``spice/lsb_stage.sp``), the block that is drawn (layout.rst), and every bench of the converter simulates it as extracted from its layout. D1's first slow and first fast unit carry the trim bank (``trim_bank``, trim_bank.rst). Arbiter 8 decides the last bit with the same input load as a swap stage.
+Each swap stage (``spice/swap_stage.sp``) takes its two inputs straight into the arbiter and into two hold chains, and the hold chains feed the swap multiplexer. The multiplexer puts the leading edge on the stage's slow line and the lagging edge on its fast line, so the residual shrinks by the stage's weight. Every unit passes a sharp edge whose shape does not depend on its ramp, and the multiplexer's outputs have the same edge, so no stage needs an equalizer. Stages 1 to 4 use the 160 ps group (8, 4, 2 and 1 pairs), stage 5 one pair of the 80 ps group, and stages 6 and 7 the 20 ps group (2 pairs and 1 pair). Stage 7 with its pair is ``lsb_stage`` (``spice/lsb_stage.sp``), the block that is drawn (layout.rst), and every bench of the converter simulates it as extracted from its layout. D1's slow line takes its starving gate from the trim bank (``trim_bank``, trim_bank.rst), a trimmed offset from the 160 ps line. Arbiter 8 decides the last bit with the same input load as a swap stage.
 
 The 160 ps group replaces the 80 ps group on D1 to D4 because the fast unit takes 109 ps at tt and 152 ps at slow_cold, against the 90 and 125 ps that 42 fast units on the STOP path would allow (delay_unit.rst). With the 160 ps group the STOP path holds 29 fast units. D0 is ten pairs of an offset group at I_f/7.5, because the exact 4:1 range step needs finger counts that divide by four in every group, and I_f/9 does not with the fast group's 60 fingers (bias_gen.rst).
 
@@ -32,6 +32,6 @@ vss        inout     ground
 Operation
 ---------
 
-At start-up the host loads ``trim[5:0]`` with the die's code from its own non-volatile memory (code 32 connects no trim capacitor), and keeps it static. The host holds ``rearm`` high for at least 10 ns, then low to arm the converter. START and STOP follow. DONE rises once the code is valid, and the host reads the code and raises ``rearm`` again. A lone START or a lone STOP never raises DONE, so a lost edge shows up as a time-out. After a change of ``coarse`` the bias lines need 10 us to settle (bias_gen.rst).
+At start-up the host loads ``trim[5:0]`` with the die's code from its own non-volatile memory (code 32 is no offset), and keeps it static. The code is found at the die's production test at 1.2 V and 27 C, and it holds msb_lsb within the specification there only (trim_bank.rst, Mismatch). The host holds ``rearm`` high for at least 10 ns, then low to arm the converter. START and STOP follow. DONE rises once the code is valid, and the host reads the code and raises ``rearm`` again. A lone START or a lone STOP never raises DONE, so a lost edge shows up as a time-out. After a change of ``coarse`` the bias lines need 10 us to settle (bias_gen.rst).
 
 Re-arm does not travel down the lines. Every delay unit precharges its timed node through its own PMOS on ``rearm_b``, which an ``sg13g2_inv_8`` drives from ``rearm``, and the detector then returns the unit's output low.

@@ -34,7 +34,7 @@ Port      Direction Description
 ========= ========= ==============================================
 in        input     timed edge, rising, one switch gate (2u/0.13u)
 out       output    delayed edge, rising
-x         inout     timed node, for D1's trim bank; open elsewhere
+x         inout     timed node, for lsb_stage's charge capacitors; open elsewhere
 vbn       input     gate line of the starving device MNS
 vbk       input     gate line of the keeper source MPK, no range step
 rearm_b   input     low while the line is re-armed

@@ -92,7 +92,7 @@ The fast unit takes 108.7 ps at tt and 152 ps at slow_cold (delay_unit.rst), and
 Stage 1 light in the coarse range
 ---------------------------------
 
-The model bench at tt gives stage 1 (eight 160 ps pairs) 65 ps (decision a) and 78 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 37 ps of their pairs. At fast_hot the shortfall is 91 to 124 ps, at slow_cold 50 to 152 ps (final check of runtime.rst, with the trim bank at code 32, lsb_stage extracted and each stage weighed from its inputs to the next stage's). The check of commit b181bf2, whose fixtures ended at the next stage's hold outputs, gave 87 to 114 ps at fast_hot and 80 to 120 ps at slow_cold, and the check before the trim bank gave 85 and 116 ps at tt, and runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
+The model bench at tt gives stage 1 (eight 160 ps pairs) 85 ps (decision a) and 113 ps (decision b) less in the coarse range than eight times the 160 ps pair weighed inside a line, while stages 2 to 7 lie within 37 ps of their pairs. At fast_hot the shortfall is 163 to 193 ps, at slow_cold 70 to 83 ps (final check of runtime.rst, with the trim bank at code 32, lsb_stage extracted and each stage weighed from its inputs to the next stage's). With the capacitor trim at code 32 it was 65 and 78 ps at tt, 91 to 124 ps at fast_hot and 50 to 152 ps at slow_cold (check of commit 4c86b68): the capacitors' off-state load, 5 times larger on the fast line, had made up part of it, and the gate-offset bank loads no timed node. The check of commit b181bf2, whose fixtures ended at the next stage's hold outputs, gave 87 to 114 ps at fast_hot and 80 to 120 ps at slow_cold, and the check before the trim bank gave 85 and 116 ps at tt, and runs with small changes elsewhere in the stage (a different hold chain) moved it by up to 26 ps, so it is sensitive to the time step or to the edges' exact timing. With the first bias sizing it was 88 ps at tt. The cause has not been found. Each ramping unit kicks its bias line by about 0.1% (bias_gen.rst), and a line of eight 160 ps units ramps one unit after another in the coarse range over about 4 ns, against a loop that recovers in microseconds. The shortfall lowers fsr_ratio by about 1% and moves the code-127 width by about 1.4 LSB in the coarse range.
 
 Fine LSB of 17.3 ps
 -------------------
@@ -112,7 +112,7 @@ Each stage deck of the model bench converts twice (figures from the final check 
 Gain spread over mismatch
 -------------------------
 
-Over the 30 seeds of the msb bench in the final check (runtime.rst), stage 1 weighed 1226 ps on average with a sigma of 118 ps (916 to 1467 ps), and the sum of the seven stage weights moved with it (2477 ps, sigma 219 ps), while msb_lsb, their ratio, spread by 1.85 LSB before the trim. Every current of a die therefore moves together by about 10%, which points at the bias generator's master and replica devices. The bias generator's mismatch was not simulated alone. The spread is a gain error of each die, which firmware corrects with the offset.
+Over the 30 seeds of the msb bench in the final check (runtime.rst), stage 1 weighed 1239 ps on average with a sigma of 117 ps (940 to 1461 ps), and the sum of the seven stage weights moved with it (2489 ps, sigma 219 ps), while msb_lsb, their ratio, spread by 1.53 LSB before the trim. Every current of a die therefore moves together by about 10%, which points at the bias generator's master and replica devices. With mismatch left on the replica devices alone, msb_lsb spread by about 1.1 LSB (trim_bank.rst, Held over temperature and supply). The spread is a gain error of each die, which firmware corrects with the offset.
 
 The msb bench without re-arm
 ----------------------------
@@ -123,3 +123,38 @@ The range-step fault against fsr_ratio
 --------------------------------------
 
 The range-step fault (MPS_160 tied to the master gate, so the 160 ps group keeps its fine current in the coarse range) was first aimed at fsr_ratio on the model bench. Sign-off counts a fault only where it turns a passing item into a failing one, and fsr_ratio misses at tt and slow_cold without the fault (signoff/pending), so the final check of commit b181bf2 ended in SIGNOFF FAIL on that fault alone, although the fault took fsr_ratio to 0.33 to 0.35 at every corner. Each run of the fault also repeated the model bench at three corners, 11 core-minutes. The 4:1 step is a property of the bias generator, so it now has a row of its own: the bias_loop bench reads one unit leg a group at the operating point of each range, and the project's row range_step holds the largest deviation of a group's step from 4 within 1% at every corner. The fault takes ``step_160`` to 1.000 and fails that row in seconds (bias_gen.rst, Planted fault).
+
+The D1 trim held over the corners
+---------------------------------
+
+The host finds a die's D1 code once, at its test at 1.2 V and 27 C, and the die then works from -40 to 85 C and 1.08 to 1.32 V with that code. With the capacitor bank, msb_lsb spread by 0.444 LSB at slow_cold and 0.340 LSB at fast_hot over 6 seeds with the code held (msb_held bench, each die's own process, 1.2 V and 27 C for the search), against 0.2 LSB. Two causes were measured. The bank's step over D1 moved with the corner the way the detector's share of a unit does (23% smaller at slow_cold and 13% larger at fast_hot than at tt in its record), while a die's own error moved mostly as the starving and replica currents' gm/I does (about 21% larger at slow_cold and 13% smaller at fast_hot). And each reading of the msb deck scattered by about 0.13 LSB from die to die at the project's 1 ns maximum step, as much as the held spread itself (Reading scatter of the msb benches, below).
+
+The breakdown by device (trim_bank.rst, Held over temperature and supply) shows a die's error made of parts that scale in opposite directions, so no single trim code can hold it at both corners. The attempts, each on 6 to 10 seeds at slow_cold and fast_hot with ``signoff sim signoff/rostime.toml msb_held --corner CORNER`` on a copy of the tree (the figures are the standard deviation of msb_held_lsb):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 16 36
+
+   * - No.
+     - Change and reason
+     - Figures
+     - Result and cause
+   * - 1
+     - The capacitors replaced by a gate offset of D1's slow line, a source and sink pair a bit at the two ends of a resistor from the 160 ps line, 3.5 nA a unit. The offset acts on the starving current as threshold mismatch does.
+     - 0.249 (9 seeds), 0.476
+     - Better at slow_cold. At fast_hot the switches' gate leakage was about a unit, so the steps near code 32 were lost or doubled, and the held error grew with each die's correction by 19% of it.
+   * - 2
+     - Units of about 16 nA over 21 kohm, then 17 kohm, switches with the smallest gates, the sinks' reference corrected for their drain voltage, and the code moved by the die's own measured step. Kept.
+     - 0.332, 0.333 (10 seeds, trtol 1); 0.322, 0.274 (6 seeds, final bench)
+     - The worst corner falls from 0.444 to 0.322 LSB. What remains is the first detector's part, which moves against the trim, and the step's quantization.
+   * - 3
+     - Attempt 2 with the first detector's PMOS at twice the gate area (4u/0.26u), to shrink that part by √2. Schematic lsb_stage.
+     - 0.271, 0.226
+     - Still above 0.2 LSB. The timed charge grew, and the fast unit took 191 ps in place of 151 ps at slow_cold (pair bench), which puts tconv_fine over 10 ns at slow_cold on the 29 fast units of the STOP path. Not kept.
+
+A scratch run with an ideal voltage source as the offset, found on each die at the test condition and held, gave 0.24 LSB at slow_cold (10 seeds, steps of at most 5 ps), which is about what a trim that follows gm/I exactly can reach with the present detector, before the step's quantization. The held row (msb_sigma_held) stays on the pending list with the figure of attempt 2.
+
+Reading scatter of the msb benches
+----------------------------------
+
+With mismatch left only on the bias generator's mirrors, whose own effect on msb_lsb is about 0.06 LSB, the msb deck read the same dies 0.13 LSB apart from one condition to the other, and the readings at the two conditions did not correlate at all (10 seeds, slow_cold against 1.2 V and 27 C). The time step's truncation error moves each edge by a few ps in a way that changes with the die. A maximum step of 5 ps brought the scatter to about 0.01 LSB and took 40% longer, 10 ps about 0.05 LSB in 10% less time than the 1 ns maximum, and trtol 1 about 0.01 LSB in 25% more. The msb and msb_held benches now limit the step to 10 ps.

@@ -61,17 +61,17 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The first converter's coarse-to-fine ratio was 4.42, 5.23 and 4.32 at tt, slow_cold and fast_hot. The two-transition unit departed from 1/I through its bias copy, its starving devices' channel charge and a switch gated by a starved ramp.
      - serious
      - One starved transition a unit, switched by a sharp edge, a three-inverter detector, a keeper current from iref that opposes the ramp in both ranges, and one replica loop a group at the unit's drain voltage (delay_unit.rst, bias_gen.rst).
-     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.737, 3.646 and 4.174 at tt, slow_cold and fast_hot, with lsb_stage extracted. The corner spread (14%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
+     - Model bench in the final check (runtime.rst), row fsr_ratio: 3.717, 3.651 and 4.146 at tt, slow_cold and fast_hot, with lsb_stage extracted. The corner spread (14%) is wider than the row's band, so the row stays pending after three recorded attempts on the unit and three sizings of the bias generator.
    * - M2
      - The MSB weight spread by 1.08 LSB over 30 seeds, five times the 0.2 LSB allowed. One 80 ps pair spread by 4.9 ps against the plan's 0.45 ps, and matching by size alone would need about twenty times the starving current, whose channel charge breaks the range ratio (M1).
      - serious
-     - A 6-bit trim on D1 (trim_bank.rst): NMOS varactors on the timed node of D1's first slow and first fast unit, binary-weighted, each control line driven as strongly as its bit. The step is about 6.1 ps at tt (0.31 LSB of msb_lsb) and the range more than five untrimmed standard deviations each way. The msb bench finds each sample's code inside its own run and prints both spreads.
-     - msb bench, row msb_sigma, in the final check (runtime.rst): 1.85 LSB untrimmed and 0.169 LSB after the trim over 30 seeds, codes 27 to 55. The D1-against-code record at three corners and both ranges (trim_bank.rst).
+     - A 6-bit trim on D1 (trim_bank.rst), at first NMOS varactors on D1's timed nodes and now a gate offset of D1's slow line (H1). The msb bench finds each sample's code inside its own run and prints both spreads.
+     - msb bench, row msb_sigma, in the final check (runtime.rst): 1.53 LSB untrimmed and 0.155 LSB after the trim over 30 seeds at tt, at the test condition only (H1).
    * - M3
      - Every stage weighed about 28 ps more than its pairs, which gave about 2 LSB of INL and held function_typ 0.1 LSB out.
      - serious
      - No equalizers. Every edge into a unit, an arbiter or a multiplexer has the detector's shape, and the multiplexer's outputs copy it.
-     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 8 ps and stage 1 is 23 to 35 ps light. In the coarse range stage 1 is 65 to 78 ps light and stages 2 to 7 lie within 37 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
+     - Model bench in the final check (runtime.rst), each stage's excess over its own pairs for each decision and range. In the fine range at tt stages 2 to 7 lie within 8 ps and stage 1 is 14 to 31 ps light. In the coarse range stage 1 is 85 to 113 ps light and stages 2 to 7 lie within 37 ps (design_notes.rst). Rows function_typ and function_corners are met at tt in both ranges and at every corner.
    * - M4
      - The fine LSB was 28.7 ps.
      - moderate
@@ -81,17 +81,17 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - At slow_cold the hold chains were shorter than the arbiter's resolution, and STOP to DONE could not be timed.
      - serious
      - Hold chains of eight stdcell inverters (239, 382 and 168 ps), and D1 to D4 in a 160 ps group, so the STOP path holds 29 fast units in place of 42.
-     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner in the final check: STOP to DONE 6.16, 9.22 and 4.69 ns at tt, slow_cold and fast_hot, timed at codes 252, 251 and 253, with the trim bank at code 32 and lsb_stage extracted (rows tconv_fine and tconv_full_scale_code).
+     - Stage bench (residual lost per corner, swap_mux.rst), sequence bench at every corner in the final check: STOP to DONE 6.07, 9.04 and 4.56 ns at tt, slow_cold and fast_hot, timed at codes 252, 251 and 252, with the trim bank at code 32 and lsb_stage extracted (rows tconv_fine and tconv_full_scale_code).
    * - M6
      - The whole check took 266 core-minutes.
      - serious
      - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's arbiter and first hold inverters.
-     - Run-time page (runtime.rst): the final check took 144 core-minutes and 74 minutes pinned to two cores, and its longest run 19.7 minutes.
+     - Run-time page (runtime.rst): the final check took 122 core-minutes and 62 minutes pinned to two cores, and its longest run 9.5 minutes.
    * - S1
      - With the bank on D1's slow line alone and code 16 nominal, D1 grew by 16 steps, codes 127 and 128 were 5.6 to 7.4 LSB wide before trim, the search landed at code 0 on a nominal sample, and heavy samples had no range left.
      - serious
-     - trim[5:0] in offset binary. Code 32 connects nothing, codes above add units to D1's slow line, and codes below add units five times larger to its fast line, which runs at five times the current (the plan's three times was for its 80 ps group), so the steps are equal both ways. Both banks carry the same off-state load in the ratio of their currents. Every bench but msb runs at code 32.
-     - D1-against-code record (trim_bank.rst): the mean steps up and down agree within 4% in the fine range and 10% in the coarse range at every corner, and both ranges are monotonic with every step within 15% of the mean. Model bench, stage 1 at code 32 at tt (check of commit b181bf2): 1235.8 and 1225.9 ps for decisions a and b, against 1246.2 and 1232.1 ps without the bank in the check of commit 61ac868, because the fast bank's off-state load slows the fast line by a little more than the slow bank's slows the slow line. msb bench, row msb_sigma.
+     - trim[5:0] in offset binary. Code 32 sets no offset, codes above make D1 heavier and codes below lighter by equal steps. Every bench but msb and msb_held runs at code 32.
+     - D1-against-code record (trim_bank.rst), msb bench, row msb_sigma.
    * - S2
      - The check would not fit two cores in 120 minutes once the trim search, the model's block benches, four faults and the drawn block were added.
      - serious
@@ -107,3 +107,8 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - moderate
      - One replica loop a group. A common-gate device holds the replica's drain at 0.7 VDD from a resistor divider, and the line's MIM capacitor is the dominant pole.
      - bias_loop bench in the final check, row bias_loop_stability: at least 84.9 degrees in both ranges at tt, slow_cold and fast_hot.
+   * - H1
+     - A D1 code found at 1.2 V and 27 C did not hold over temperature and supply.
+     - serious
+     - A gate offset of D1's slow line, which follows the starving currents' gm/I. The detector's opposite part remains.
+     - msb_held bench, row msb_sigma_held (pending).

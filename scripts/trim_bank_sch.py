@@ -3,7 +3,7 @@ import sys
 import sch
 from sch import mim, mos, res, sheet, text, write
 
-# a unit is 14 nA, and through about 17 kohm it moves D1's slow line gate by 0.26 mV,
+# a unit is about 16 nA, and through about 17 kohm it moves D1's slow line gate by 0.26 mV,
 # about 0.29 LSB of msb_lsb at tt, fine. units of a few nA lose their step to gate leakage
 # at fast_hot, so the switches have the smallest gates.
 diode_fingers = 16
