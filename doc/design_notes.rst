@@ -157,4 +157,4 @@ A scratch run with an ideal voltage source as the offset, found on each die at t
 Reading scatter of the msb benches
 ----------------------------------
 
-With mismatch left only on the bias generator's mirrors, whose own effect on msb_lsb is about 0.06 LSB, the msb deck read the same dies 0.13 LSB apart from one condition to the other, and the readings at the two conditions did not correlate at all (10 seeds, slow_cold against 1.2 V and 27 C). The time step's truncation error moves each edge by a few ps in a way that changes with the die. A maximum step of 5 ps brought the scatter to about 0.01 LSB and took 40% longer, 10 ps about 0.05 LSB in 10% less time than the 1 ns maximum, and trtol 1 about 0.01 LSB in 25% more. The msb and msb_held benches now limit the step to 10 ps.
+With mismatch left only on the bias generator's mirrors, whose own effect on msb_lsb is about 0.06 LSB, the msb deck read the same dies 0.13 LSB apart from one condition to the other, and the readings at the two conditions did not correlate at all (scratch runs of the msb_held stages on a copy of the tree, 10 seeds, slow_cold against 1.2 V and 27 C). The time step's truncation error moves each edge by a few ps in a way that changes with the die. In the same scratch runs a maximum step of 5 ps brought the scatter to about 0.01 LSB and took 40% longer, 10 ps about 0.05 LSB in 10% less time than the 1 ns maximum, and trtol 1 about 0.01 LSB in 25% more. The msb and msb_held benches now limit the step to 10 ps.

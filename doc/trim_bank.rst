@@ -25,7 +25,7 @@ Circuit
 
 ``vbn_160`` is the current-summing node of the 160 ps replica loop, so any dc current that it takes moves the replica's current by the same amount (bias_gen.rst, Replica loop). A single source or sink of the 0.1 uA of a typical code would move the whole 160 ps group by 4% in the fine range. Each active bit therefore drives a source and a sink of the same size at the two ends of RT, and the loop sees only their difference. Below code 32 a bit is active while it is low, its source feeds ``vbn_d1`` and its sink draws from ``vbn_160``, and above code 32 a bit is active while it is high, with the sink on ``vbn_d1`` and the source on ``vbn_160``. The step from code 32 to 31 has a source and sink pair of its own.
 
-The unit current is one finger of the bias generator's NMOS master line (``iref``) split over a PMOS diode of 16 fingers. The sinks mirror an NMOS diode that sits about 0.2 V below them, and in weak inversion the kit's NMOS then draw about 15% more, while the PMOS sources are flat, so the sinks' diode is fed by seven units into eight fingers. At tt, with the bias generator and the bank alone at their operating point, ``vbn_160`` moves by at most 0.06 mV in the fine range and 0.5 mV in the coarse range for codes 24 to 40, and by 0.3 and 2 mV at the ends of the code range, against 0.36 and 0.28 V on the line.
+The unit current is one finger of the bias generator's NMOS master line (``iref``) split over a PMOS diode of 16 fingers. The sinks mirror an NMOS diode that sits about 0.2 V below them, and in weak inversion the kit's NMOS then draw about 15% more, while the PMOS sources are flat, so the sinks' diode is fed by seven units into eight fingers. In a scratch operating-point deck of the bias generator and the bank alone at tt (not committed), ``vbn_160`` moves by at most 0.06 mV in the fine range and 0.5 mV in the coarse range for codes 24 to 40, and by 0.3 and 2 mV at the ends of the code range, against 0.36 and 0.28 V on the line.
 
 CT, a MIM capacitor as large as each group line's, holds ``vbn_d1`` against the kicks of its eight units, and RT·CT is about 0.25 us, so the line follows ``vbn_160`` through a range change well inside the bias loops' own settling.
 
