@@ -199,24 +199,26 @@ vbn_20   0.501 V    7.8 fC   15.6 pF 0.100%
 
 Two units ramping on the same line at once (one edge on each line of a
 pair) double these figures. The loops are far slower than a ramp (unity
-crossing 129 to 695 kHz), so the line recovers by the return of the charge,
+crossing 79 to 679 kHz), so the line recovers by the return of the charge,
 not by the loop.
 
 Testbenches
 -----------
 
 ``benches/bias_char.sp`` (bench ``bias_char``) feeds 10 uA into ``iref``
-from an ideal source and drives ``coarse`` through two ``sg13g2_inv_1``. Each
-line carries its group's starving gates as one NMOS of 1 um by 0.5 um
-fingers (12 a unit, drain and source at ground) and 50 fF of wire, and
-``vbk`` carries 58 keeper gates. One unit leg a group, a 2u/0.13u switch held
-on above a 12-finger starving device with its drain held at 0.7 vdd, gives
-the unit's current. One keeper leg (source, switch held on, drain at 0.7 vdd)
-gives k. The supply and the reference ramp up from zero in 1 us, the
-transient runs 40 us in the fine range, 30 us in the coarse range and 30 us
-in the fine range again, and values are read at the end of each window. The
-replica currents are read from MNX_* by device name, so the deck needs the
-schematic netlist.
+from an ideal source and drives ``coarse`` through two ``sg13g2_inv_1``. The
+lines carry the converter's loads, each its group's starving gates as one
+NMOS of 1 um by 0.5 um fingers (12 a unit, drain and source at ground) and
+wire. ``vbn_160`` carries the seven units of D2 to D4 and 30 fF, and D1's slow
+line ``vbn_d1`` hangs off it through the trim bank at code 32 with its eight
+units and 25 fF, as in the converter (trim_bank.rst). The other lines carry
+50 fF of wire, and ``vbk`` 58 keeper gates. One unit leg a line, a 2u/0.13u
+switch held on above a 12-finger starving device with its drain held at 0.7
+vdd, gives the unit's current. One keeper leg (source, switch held on, drain
+at 0.7 vdd) gives k. The supply and the reference ramp up from zero in 1 us,
+the transient runs 40 us in each of the fine, coarse and fine ranges, and
+values are read at the end of each window. The replica currents are read
+from MNX_* by device name, so the deck needs the schematic netlist.
 
 - ``unit_*`` is the unit leg's current, ``step_*`` its fine over coarse
   ratio, ``replica_step_*`` the same for the replica itself, and
@@ -225,12 +227,11 @@ schematic netlist.
   1/3, 2/3), and ``ratio_error_max_pct`` the largest deviation.
 - ``settle_*`` is the last time after a range change at which a unit's
   current lies outside 0.1% of its settled value, and ``startup_*`` the same
-  from the start of the supply ramp.
+  counted from the start of the supply ramp.
 - ``block_*`` is the current of the cell plus the reference.
 
-``benches/bias_loop.sp`` (bench ``bias_loop``) has the same loads, except
-that D1's eight slow units hang off ``vbn_160`` through the trim bank at code
-32, as in the converter (trim_bank.rst), and finds
+``benches/bias_loop.sp`` (bench ``bias_loop``) has the same line loads,
+with no unit leg on ``vbn_d1``, and finds
 the return ratio of each loop in each range from two AC runs at the
 operating point. A 1 A AC current is injected into the replica's drain from
 outside the cell, by its flattened name (``iinj_fast 0 xbias.d_fast``), which
@@ -262,7 +263,10 @@ Two checks were made at tt in a scratch deck, not kept:
 
 Every figure below was made with ``signoff sim signoff/rostime.toml
 bias_char --corner CORNER`` and ``signoff sim signoff/rostime.toml bias_loop
---corner CORNER`` on the schematic netlist (``make all``).
+--corner CORNER`` on the schematic netlist (``make all``), bias_char with the
+trim bank and D1's units on its lines as above. The figures at slow silicon,
+1.08 V and 85 C come from one run of ``signoff sim benches/crossings.toml
+bias_char --corner slow_hot``.
 
 Results
 -------
@@ -295,17 +299,19 @@ Figure             tt      slow_cold fast_hot
 unit_fast_fine     179.6     169.7     187.5
 unit_fast_coarse   44.89     42.67     46.77
 unit_off_fine      23.93     22.82     24.86
-unit_160_fine      35.91     34.17     37.34
+unit_160_fine      35.91     34.17     37.39
+unit_d1_fine       35.91     34.17     37.40
 unit_80_fine       59.87     56.86     62.37
 unit_20_fine       119.79    113.50    124.99
 step_fast          4.000     3.977     4.009
 step_off           3.996     3.976     3.996
-step_160           3.999     3.977     4.010
+step_160           3.999     3.977     3.994
+step_d1            3.999     3.977     3.993
 step_80            4.002     3.978     4.015
 step_20            4.002     3.982     4.013
 replica_step_fast  4.000     4.001     3.998
 replica_step_off   3.997     4.002     3.998
-replica_step_160   3.999     4.001     4.004
+replica_step_160   3.999     4.001     3.989
 replica_step_80    3.999     4.001     4.003
 replica_step_20    3.999     4.000     4.000
 step_error_max_pct 0.09      0.59      0.38
@@ -316,18 +322,19 @@ Group ratios (nominal 0.13333, 0.2, 0.33333 and 0.66667):
 =================== ======= ========= ========
 Figure              tt      slow_cold fast_hot
 =================== ======= ========= ========
-ratio_off_fine      0.13328   0.13445   0.13257
+ratio_off_fine      0.13328   0.13445   0.13256
 ratio_off_coarse    0.13342   0.13449   0.13300
-ratio_160_fine      0.19997   0.20136   0.19917
-ratio_160_coarse    0.20003   0.20141   0.19911
-ratio_80_fine       0.33345   0.33504   0.33264
-ratio_80_coarse     0.33332   0.33496   0.33211
-ratio_20_fine       0.66713   0.66875   0.66663
-ratio_20_coarse     0.66683   0.66802   0.66589
+ratio_160_fine      0.19997   0.20136   0.19941
+ratio_160_coarse    0.20002   0.20141   0.20017
+ratio_80_fine       0.33345   0.33504   0.33263
+ratio_80_coarse     0.33332   0.33496   0.33210
+ratio_20_fine       0.66712   0.66875   0.66661
+ratio_20_coarse     0.66682   0.66802   0.66588
 ratio_error_max_pct 0.07      0.87      0.58
 =================== ======= ========= ========
 
-Line voltages in volts, fine over coarse:
+Line voltages in volts, fine over coarse (``vbn_d1`` lies on ``vbn_160`` at
+code 32):
 
 ======== ============= ============= =============
 Line     tt            slow_cold     fast_hot
@@ -345,29 +352,42 @@ as ``bias_char`` at the end of its windows. Its ``step_error_max_pct`` is
 0.09 at tt, 0.59 at slow_cold and 0.38 at fast_hot (row range_step, limit
 1%, final check of runtime.rst).
 
-The keeper current k is 1.211 uA at tt, 1.082 uA at slow_cold and 1.319 uA
+The keeper current k is 1.211 uA at tt, 1.082 uA at slow_cold and 1.320 uA
 at fast_hot, the same in both ranges.
 
-Settling to 0.1% of the unit current after a range change, in us (limit 10):
+Settling to 0.1% of the unit current after a range change, in us:
 
 ===== ============= ============= =============
 Line  tt            slow_cold     fast_hot
       coarse fine   coarse fine   coarse fine
 ===== ============= ============= =============
-fast  2.36   3.94   2.20   4.16   2.72   3.72
-off   9.10   5.06   8.64   5.28   8.98   4.94
-160   7.00   3.64   6.64   3.98   6.88   3.80
-80    4.86   4.08   4.52   4.26   4.84   3.68
-20    2.80   4.02   2.72   4.22   3.04   3.74
+fast  2.26   4.12   2.10   4.34   2.84   3.92
+off   9.16   4.84   8.72   5.10   8.98   4.74
+160   15.98  8.08   15.54  8.38   15.00  7.76
+d1    16.24  8.38   15.88  8.74   15.22  8.00
+80    5.06   4.28   4.80   4.46   5.02   3.98
+20    3.02   4.20   2.90   4.42   3.18   3.98
 ===== ============= ============= =============
 
-The offset line into the coarse range is the slowest. Once MNP_off has let
-go, it settles linearly with a time constant of about 1.2 us, the line
-capacitance over the replica's gm at 0.55 uA.
+The 160 ps line and D1's line behind it are the slowest in both directions.
+The trim bank's capacitor, behind 17 kohm, about doubles the 160 ps line's
+capacitance below its loop's crossing (197 kHz fine and 82 kHz coarse at tt,
+Loop stability above), and D1's line follows through that resistor and
+capacitor, 0.2 to 0.4 us later. The offset line comes next into the coarse
+range: once MNP_off has let go, it settles linearly with a time constant of
+about 1.2 us, the line capacitance over the replica's gm at 0.55 uA. Slow
+silicon at 85 C and 1.08 V is slower still: D1's line took 26.78 us into the
+coarse range and 11.44 us into the fine range there, and the 160 ps line
+26.44 and 11.08 us.
 
 Start-up. From the zero state (supply and reference ramping up from 0 V in
-1 us) every loop reaches 0.1% of its fine current within 6.26 us at tt, 7.50
-us at slow_cold and 4.98 us at fast_hot (``startup_*``, latest of the five).
+1 us, the trim code held at 32 from the start) every line reaches 0.1% of its
+fine current within 12.10 us of the start of the ramp at tt, 12.90 us at
+slow_cold and 9.90 us at fast_hot, D1's line last (``startup_*``), and
+within 17.84 us at slow silicon, 85 C and 1.08 V. A scratch copy of the deck
+with a 20 ns ramp gave the same times, counted from the start of its ramp,
+within 0.05 us at tt and at slow silicon, 85 C and 1.08 V. Slower ramps were
+not run.
 
 Supply current of the cell and the reference, in uA, and power in the fine
 range:
@@ -375,14 +395,14 @@ range:
 ============ ===== ========= ========
 Figure       tt    slow_cold fast_hot
 ============ ===== ========= ========
-block_fine   50.23     47.50     52.67
-block_coarse 23.72     22.54     24.96
-fine, uW     60.3      51.3      69.5
+block_fine   50.60     47.83     53.08
+block_coarse 24.17     22.95     25.33
+fine, uW     60.7      51.7      70.1
 ============ ===== ========= ========
 
 At tt the fine range splits into the reference (10 uA), the replicas (35.3
-uA), and the divider, k, the PMOS master feed, the detectors and the
-common-gate bias (about 5 uA together). The delay units themselves draw
+uA), and the divider, k, the PMOS master feed, the detectors, the
+common-gate bias and the trim bank at code 32 (5.3 uA together). The delay units themselves draw
 current only while their ramps run.
 
 Planted fault

@@ -27,7 +27,7 @@ Circuit
 
 The unit current is one finger of the bias generator's NMOS master line (``iref``) split over a PMOS diode of 16 fingers. The sinks mirror an NMOS diode that sits about 0.2 V below them, and in weak inversion the kit's NMOS then draw about 15% more, while the PMOS sources are flat, so the sinks' diode is fed by seven units into eight fingers. In a scratch operating-point deck of the bias generator and the bank alone at tt (not committed), ``vbn_160`` moves by at most 0.06 mV in the fine range and 0.5 mV in the coarse range for codes 24 to 40, and by 0.3 and 2 mV at the ends of the code range, against 0.36 and 0.28 V on the line.
 
-CT, a MIM capacitor as large as each group line's, holds ``vbn_d1`` against the kicks of its eight units, and RT·CT is about 0.25 us, so the line follows ``vbn_160`` through a range change well inside the bias loops' own settling.
+CT, a MIM capacitor as large as each group line's, holds ``vbn_d1`` against the kicks of its eight units, and RT·CT is about 0.25 us, so the line follows ``vbn_160`` through a range change 0.2 to 0.4 us behind it. Below the 160 ps loop's crossing CT about doubles that line's capacitance, which lowers the crossing to 197 kHz in the fine range and 82 kHz in the coarse range at tt and makes the 160 ps line and ``vbn_d1`` the slowest lines after a range change and at start-up (bias_gen.rst, Results).
 
 Ports
 ~~~~~

@@ -23,8 +23,8 @@ Every row of the specification, with its limit. A figure names the bench and the
 |---|---|---|---|---|
 | fsr_ratio | 3.8 to 4.2 | 3.717 / 3.651 / 4.146 | model, tt / slow_cold / fast_hot | pending: the unit's ratio spreads by about 14% over the corners |
 | tconv_fine | at most 10 ns | 6.07 / 9.04 / 4.56 ns | sequence, tt / slow_cold / fast_hot | met |
-| dnl_fine | at most 0.5 LSB | not built | model | pending |
-| inl_fine | at most 1.0 LSB | not built | model | pending |
+| dnl_fine | at most 0.5 LSB | not built; -1.0 LSB at codes 127 and 128 from the built weights (calculation, not a run) | model, tt / fast_hot | pending: the built weights already miss it at code 128 |
+| inl_fine | at most 1.0 LSB | not built; 1.39 / 1.21 / 1.35 LSB from the built weights (calculation, not a run) | model, tt / slow_cold / fast_hot | pending: the built weights already miss it |
 | msb_sigma | at most 0.2 LSB | 0.155 LSB after the D1 trim (1.53 LSB untrimmed), at the test condition only | msb, 30 seeds at tt | met |
 | noise_fine | at most 0.3 LSB | not built | model | pending |
 | power | at most 300 uW | 222.6 uW | sequence, tt | met |
@@ -47,6 +47,10 @@ The converter's planted fault, `tests/faults/range_step_left_on.patch`, leaves t
 The drawn stage has its own configuration, `signoff/lsb_stage.toml`, which ends in SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match (104 devices, 12 ports), and the D7 weight of each decision on the extracted block between 14 and 30 ps at every corner in the fine range (23.78 / 24.06, 26.04 / 26.04 and 19.00 / 19.08 ps at tt, slow_cold and fast_hot, decisions a / b, from the stage's inputs to the next stage's), with its planted layout fault caught. The block is 40.8 by 48.0 um (doc/layout.rst).
 
 The fine LSB, from the sum of the stage weights on the model bench, is 19.60, 24.50 and 17.19 ps at tt, slow_cold and fast_hot, and the coarse LSB 72.84, 89.45 and 71.27 ps. Each stage weighs from its inputs to the next stage's inputs. D0 sets the offset at 124.7, 126.4 and 128.1 LSB in the fine range (nominal 128). Offset and gain are meant to be corrected in firmware, and they are reported here before trim. The converter draws 222.6 uW at 10 MS/s at tt.
+
+tconv_fine is timed at full scale. STOP to DONE is longest near zero interval, about half the full-scale interval longer than at full scale, so a host's time-out must allow for it. The sequence bench holds DONE within 20 ns of STOP down to a 3.5 LSB interval and met that at tt, slow_cold and fast_hot (doc/converter.rst, Operation, with the waits after power-up and after a change of range).
+
+The DNL and INL figures above are a calculation from the stage weights that the model bench prints, with decision b's weights on both paths and an end-point fit, because the model is not built yet (signoff/pending). Stage 1 is lighter than stages 2 to 7 together at tt and fast_hot (9.2 and 5.5 ps), so codes 127 and 128 have no width.
 
 ### D1 trim
 
