@@ -86,7 +86,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The whole check took 266 core-minutes.
      - serious
      - The model bench simulates each stage in its own small deck, parallel devices are merged, transients end when the edges have passed, the full-scale conversion is aimed 2 LSB below the fitted full scale, every transient uses the trapezoidal rule with looser voltage and current floors (40% fewer iterations), and the stage fixtures end at the next stage's arbiter and first hold inverters.
-     - Run-time page (runtime.rst): the final check took 122 core-minutes and 62 minutes pinned to two cores, and its longest run 9.5 minutes.
+     - Run-time page (runtime.rst): the final check took 134 core-minutes and 68 minutes pinned to two cores, and its longest run 10.4 minutes.
    * - S1
      - With the bank on D1's slow line alone and code 16 nominal, D1 grew by 16 steps, codes 127 and 128 were 5.6 to 7.4 LSB wide before trim, the search landed at code 0 on a nominal sample, and heavy samples had no range left.
      - serious

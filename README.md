@@ -17,7 +17,7 @@ grants, latch outputs -> tdc_decoder -> code[7:0], done
 
 ## Results
 
-Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-22 (`.ci/run` on a clean clone of commit 7c6c26f, which runs `signoff run` on `signoff/lsb_stage.toml` and `signoff/rostime.toml`, doc/runtime.rst). That check ended in SIGNOFF PASS for lsb_stage and SIGNOFF OPEN for the converter, with both planted faults caught, and .ci/run exited 0. lsb_stage is drawn, and every bench of the converter (sequence, model, msb and agreement) simulates it as extracted from its layout (capacitance only), with every other block on its schematic, so every figure of a whole-converter or stage bench below includes the extracted stage. bias_loop_stability is the bias generator's alone. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
+Every row of the specification, with its limit. A figure names the bench and the corner. Every figure comes from the final check of 2026-12-22 (`.ci/run` on a clean clone of commit d9ca253, which runs `signoff run` on `signoff/lsb_stage.toml` and `signoff/rostime.toml`, doc/runtime.rst). That check ended in SIGNOFF PASS for lsb_stage and SIGNOFF OPEN for the converter, with both planted faults caught, and .ci/run exited 0. lsb_stage is drawn, and every bench of the converter (sequence, model, msb and agreement) simulates it as extracted from its layout (capacitance only), with every other block on its schematic, so every figure of a whole-converter or stage bench below includes the extracted stage. bias_loop_stability is the bias generator's alone. Rows not yet met or not yet built are listed in `signoff/pending` with their reasons, and CI prints that list.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ Run the whole check, as CI does: build everything, run `signoff run` on every co
 make check
 ```
 
-`.ci/run` installs what the check needs and calls `make check`. The whole check took 122 core-minutes and 62 minutes pinned to two cores in the final check, inside its budget of 150 core-minutes and 100 minutes (doc/runtime.rst).
+`.ci/run` installs what the check needs and calls `make check`. The whole check took 134 core-minutes and 68 minutes pinned to two cores in the final check, inside its budget of 150 core-minutes and 100 minutes (doc/runtime.rst).
 
 ## Contents
 
