@@ -372,7 +372,7 @@ d1    16.24  8.38   15.88  8.74   15.22  8.00
 The 160 ps line and D1's line behind it are the slowest in both directions.
 The trim bank's capacitor, behind 17 kohm, about doubles the 160 ps line's
 capacitance below its loop's crossing (197 kHz fine and 82 kHz coarse at tt,
-Loop stability above), and D1's line follows through that resistor and
+the loop table above), and D1's line follows through that resistor and
 capacitor, 0.2 to 0.4 us later. The offset line comes next into the coarse
 range: once MNP_off has let go, it settles linearly with a time constant of
 about 1.2 us, the line capacitance over the replica's gm at 0.55 uA. Slow
