@@ -34,7 +34,7 @@ Operation
 
 At start-up the host loads ``trim[5:0]`` with the die's code from its own non-volatile memory (code 32 is no offset), and keeps it static. The code is found at the die's production test at 1.2 V and 27 C, and it holds msb_lsb within the specification there only (trim_bank.rst, Mismatch). The first conversion waits for the bias lines, which come within 0.1% of their currents, D1's line last, 13 us after the start of a 1 us supply ramp at tt, slow_cold and fast_hot with the trim code applied from the start (bias_gen.rst, Results); slow silicon at 85 C and 1.08 V needs longer (18 us in one run). The host holds ``rearm`` high for at least 10 ns, then low to arm the converter. START and STOP follow. DONE rises once the code is valid, and the host reads the code and raises ``rearm`` again. A lone START or a lone STOP never raises DONE, so a lost edge shows up as a time-out.
 
-STOP to DONE is longest near zero interval, and a time-out must allow for it. The time from START to DONE grows by half the interval (the Tin/2 term of T = (n-1)Tm + FSR/2 + Tin/2, Szyduczyński, SA-TDC thesis summary, Hypotheses IV and V), so STOP to DONE shrinks by half the interval, and near zero it is about half the full-scale interval longer than at full scale, where tconv_fine is timed. The sequence bench holds DONE within 20 ns of STOP for each of its conversions, down to a 3.5 LSB interval, and met that at tt, slow_cold and fast_hot in the fine range; the agreement bench holds the coarse range within 60 ns at tt, down to 8.5 LSB.
+STOP to DONE is longest near zero interval, and a time-out must allow for it. The time from START to DONE grows by half the interval (the Tin/2 term of T = (n-1)Tm + FSR/2 + Tin/2, Szyduczyński, SA-TDC thesis summary, Hypotheses IV and V), so STOP to DONE shrinks by half the interval, and near zero it is about half the full-scale interval longer than at full scale, where tconv_fine is timed. The sequence bench holds DONE within 20 ns of STOP for each of its conversions, down to a 3.5 LSB interval, and met that at tt, slow_cold and fast_hot in the fine range; the agreement bench holds the coarse range within 60 ns, down to 8.5 LSB, and met that at tt.
 
 After a change of ``coarse`` the bias lines come within 0.1% of their currents, D1's line last, 17 us later into the coarse range and 9 us later into the fine range at tt, slow_cold and fast_hot (bias_gen.rst, Results); slow silicon at 85 C and 1.08 V needs longer (27 and 12 us in one run).
 

@@ -112,3 +112,8 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - serious
      - A gate offset of D1's slow line, which follows the starving currents' gm/I. The detector's opposite part remains.
      - msb_held bench, row msb_sigma_held (pending).
+   * - H2
+     - Without the trim bank on bias_char, the stated 10 us range-change wait was short at every corner.
+     - moderate
+     - bias_char carries the converter's line loads, and the waits are restated from it.
+     - bias_char at tt, slow_cold and fast_hot (bias_gen.rst, Results).
